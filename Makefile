@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# Makefile  benches, tests and sign-off of caepa60
+# ----------------------------------------------------------------------------
+SIGNOFF  := signoff
+CONFIGS  := $(wildcard signoff/*.toml)
+PYTHON   := python3
+
+include rtl/rtl.mk
+
+.PHONY: all test pytest signoff pending sim detector-table clean
+
+all: rtl-cosim
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+# Every configuration except the locked limits, then the open items.
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl-cosim
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Design runs
+# ----------------------------------------------------------------------------
+
+sim: rtl-cosim
+	$(SIGNOFF) sim signoff/caepa60.toml macro --corner tt
+
+detector-table:
+	$(PYTHON) benches/detector_table.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# macro_post.py  gain, window readings and supply power of the macro run
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from measure import compression, waveform, window
+from measure.errors import MeasureError
+
+CARRIER_HZ = 60.5e9
+WINDOW_S   = 100 / CARRIER_HZ
+SENTINEL   = 1e29
+OUTPUT_NX  = 10
+REF_NX     = 1
+
+COLUMNS = ("sin_out", "cos_out", "flag1_v", "flag0_v", "avail",
+           "supply_last", "supply_prev", "logic_vdd")
+
+run = os.environ["SIGNOFF_DIR"]
+data = waveform.read_wrdata(os.path.join(run, "macro.txt"), COLUMNS)
+if data["reads"].size != 3:
+    raise MeasureError("macro.txt needs three drive steps")
+for name in COLUMNS:
+    if (np.abs(data[name]) >= SENTINEL).any():
+        raise MeasureError(f"a meas of {name} failed in the deck")
+
+pout = waveform.power_dbm(2 * np.hypot(data["sin_out"], data["cos_out"]))
+pavs = waveform.power_dbm(data["avail"] / 2)
+codes = [window.flag_code(f1, f0, vdd) for f1, f0, vdd
+         in zip(data["flag1_v"], data["flag0_v"], data["logic_vdd"])]
+errors = sum(window.is_error(code, p) for code, p in zip(codes, pout))
+
+# top step, thermal settling of the supply power
+tau = max(compression.thermal_tau(OUTPUT_NX), compression.thermal_tau(REF_NX))
+supply = data["supply_last"][2]
+drift = compression.remaining_drift(data["supply_prev"][2], supply, WINDOW_S, tau)
+
+for step, (p, code) in enumerate(zip(pout, codes), start=1):
+    print(f"step{step}_pout_dbm = {p:.4f}")
+    print(f"step{step}_flag = {code}")
+print(f"gain_db = {pout[0] - pavs[0]:.4f}")
+print(f"window_errors = {errors}")
+print(f"supply_mw = {1e3 * supply:.4f}")
+print(f"supply_drift_pct = {abs(100 * drift / supply):.4f}")

@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------------
+* output.spice  class-AB output stage, 20 emitters with Le
+* ----------------------------------------------------------------------------
+* Ports: in from the driver collector, input shunt coil (bl to br), collector
+* c and its feed cf, emitter e (to the Le coil), harmonic trap t, series
+* match node o, rfout, supply vcc, bias line vbias, gnd.
+.subckt output in bl br c cf e t o rfout vcc vbias gnd
+
+* interstage
+xcis  in bl cap_cmim w=20u l=20u                      $ 600 fF series arm, also the DC block
+xcret br  brs cap_cmim w=36u l=36u                    $ 2 pF return of the shunt coil
+xrret brs gnd gnd rppd w=50u l=0.4u                   $ 3.5 ohm damps the coil and return cap
+xrbl  vbias bl gnd rppd w=1u l=1.65u                  $ 500 ohm ballast, 10 kohm per emitter as in the reference
+
+* amplifying devices, 12 mA idle at 0.6 mA per emitter
+xq1   c bl e gnd npn13G2 Nx=10
+xq2   c bl e gnd npn13G2 Nx=10
+cwc   c gnd 5f                                        $ estimate: 50 um collector wire to the match
+
+* collector feed
+xrf   vcc cf gnd rppd w=80u l=0.5u                    $ 2.5 ohm feed, limits the collector voltage at 1.32 V
+xcf   cf cfs cap_cmim w=58u l=58u                     $ 5 pF feed decoupling
+xrcf  cfs gnd gnd rppd w=80u l=0.4u                   $ 2.2 ohm series damping of the decoupling
+
+* second harmonic trap, series resonant at 121 GHz with the trap coil
+xct   c t cap_cmim w=5.6u l=5.6u                      $ 50 fF
+
+* output L-section, 50 ohm down to 8 ohm at the collector
+xco   o gnd cap_cmim w=8.5u l=8.5u                    $ 113 fF shunt arm
+xcb   o rfout cap_cmim w=16u l=16u                    $ 400 fF DC block
+.ends output
