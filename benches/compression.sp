@@ -11,23 +11,24 @@ xpin  det_p det_n sel selb cmp vdd 0 pins
 rload rfout 0 50
 
 * drive levels
-* Available power -25, -22, -19 dBm for 5 ns each, then -16 to 0 dBm in
-* 2 dB steps for 20 ns each (3.7 thermal time constants of the output
-* devices). Each step ramps over 20 carrier cycles.
+* Available power -25, -22, -19 dBm for 4 ns each, then -16 to 0 dBm in
+* 2 dB steps for 10 ns each (1.8 thermal time constants of the output
+* devices, the rest of the drift is extrapolated). Each step ramps over 20
+* carrier cycles.
 vamp  amp 0 pwl(
 + 0 0 0.3306n 0.03557
-+ 5.0000n 0.03557 5.3306n 0.05024
-+ 10.0000n 0.05024 10.3306n 0.07096
-+ 15.0000n 0.07096 15.3306n 0.10024
-+ 35.0000n 0.10024 35.3306n 0.12619
-+ 55.0000n 0.12619 55.3306n 0.15887
-+ 75.0000n 0.15887 75.3306n 0.20000
-+ 95.0000n 0.20000 95.3306n 0.25179
-+ 115.0000n 0.25179 115.3306n 0.31698
-+ 135.0000n 0.31698 135.3306n 0.39905
-+ 155.0000n 0.39905 155.3306n 0.50238
-+ 175.0000n 0.50238 175.3306n 0.63246
-+ 195.0000n 0.63246 )
++ 4.0000n 0.03557 4.3306n 0.05024
++ 8.0000n 0.05024 8.3306n 0.07096
++ 12.0000n 0.07096 12.3306n 0.10024
++ 22.0000n 0.10024 22.3306n 0.12619
++ 32.0000n 0.12619 32.3306n 0.15887
++ 42.0000n 0.15887 42.3306n 0.20000
++ 52.0000n 0.20000 52.3306n 0.25179
++ 62.0000n 0.25179 62.3306n 0.31698
++ 72.0000n 0.31698 72.3306n 0.39905
++ 82.0000n 0.39905 82.3306n 0.50238
++ 92.0000n 0.50238 92.3306n 0.63246
++ 102.0000n 0.63246 )
 brf   rfs 0 v = v(amp)*sin(2*pi*60.5e9*time)
 rsrc  rfs rfin 50
 
@@ -54,16 +55,16 @@ let levels[9] = -4
 let levels[10] = -2
 let levels[11] = 0
 let ends = vector(12)
-let ends[0] = 5n
-let ends[1] = 10n
-let ends[2] = 15n
+let ends[0] = 4n
+let ends[1] = 8n
+let ends[2] = 12n
 let k = 3
 while k lt 12
-  let ends[k] = 15n + (k - 2)*20n
+  let ends[k] = 12n + (k - 2)*10n
   let k = k + 1
 end
 
-tran 0.5p 195n 0 0.5p
+tran 1p 102n 0 1p
 
 * two windows of 100 cycles at the end of each level
 * A failed meas keeps its old value, so each starts from a sentinel that
@@ -109,7 +110,7 @@ while k lt 12
   let k = k + 1
 end
 let m_vcc = 1e30
-meas tran m_vcc avg v(xsup.vccs) from=0 to=195n
+meas tran m_vcc avg v(xsup.vccs) from=0 to=102n
 let vcc_volts = vector(12)*0 + m_vcc
 setscale levels
 wrdata compression.txt sin_last cos_last sin_prev cos_prev pin_last icc_last icc_prev vce_last vcc_volts

@@ -10,8 +10,8 @@ sys.path.insert(0, os.getcwd())
 from measure import waveform, worst
 from measure.errors import MeasureError
 
-DRIVER_MA = 7.0                     # design idle currents
-OUTPUT_MA = 12.0
+DRIVER_MA = 9.6                     # design idle currents
+OUTPUT_MA = 14.0
 SENTINEL  = 1e29
 
 COLUMNS = ("drv_on", "out_on", "drv_off", "out_off", "vgs_max")

@@ -7,12 +7,12 @@
 .subckt output in bl br c cf e t o rfout vcc vbias gnd
 
 * interstage
-xcis  in bl cap_cmim w=20u l=20u                      $ 600 fF series arm, also the DC block
+xcis  in bl cap_cmim w=21.5u l=21.5u                  $ 690 fF series arm, also the DC block
 xcret br  brs cap_cmim w=36u l=36u                    $ 2 pF return of the shunt coil
 xrret brs gnd gnd rppd w=50u l=0.4u                   $ 3.5 ohm damps the coil and return cap
 xrbl  vbias bl gnd rppd w=1u l=1.65u                  $ 500 ohm ballast, 10 kohm per emitter as in the reference
 
-* amplifying devices, 12 mA idle at 0.6 mA per emitter
+* amplifying devices, 14 mA idle at 0.7 mA per emitter
 xq1   c bl e gnd npn13G2 Nx=10
 xq2   c bl e gnd npn13G2 Nx=10
 cwc   c gnd 5f                                        $ estimate: 50 um collector wire to the match

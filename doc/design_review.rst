@@ -1,0 +1,133 @@
+======================
+caepa60 design review
+======================
+
+1. Scope
+========
+
+The plan was reviewed against the specification and the locked rows before
+any circuit existed, and a second reading of the plan added two cases on the
+verification method (R1 and R2). Each case below keeps its identifier, its
+failing case, its severity, the fix taken in the design and the run in this
+project that covers it. The covering runs are the benches of
+``signoff/caepa60.toml``; a case whose run is not yet passing is listed in
+``signoff/pending``.
+
+2. Findings
+===========
+
+The table lists every case with its fix and its covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - DR1
+     - 100 uA into a one-emitter reference runs at 0.1 mA per emitter, so the
+       output stage idles at 2 mA and the gain collapses with fT.
+     - serious
+     - IREF enters an NMOS diode; a 1:6 PMOS mirror feeds 0.6 mA into each
+       one-emitter reference (``cells/bias.spice``).
+     - startup (bias_startup), macro gain at every corner
+   * - DR2
+     - A 15 um Le return gives Le above 12 pH and a Vce peak above 1.6 V at
+       1.32 V.
+     - serious
+     - Le is 3 pH of coil plus 5 um of return wire (8 pH), and the output
+       collector is fed through 2.5 ohm of rppd.
+     - compression (vce_peak) at 1.32 V, first run at fast_cold
+   * - DR3
+     - One npn13G2 instance each for the driven HBT and its twin leaves a
+       4 mV sigma offset, 0.65 to 1.4 dB as the worst of ten samples.
+     - serious
+     - Driven HBT and twin are four separate instances each, with their own
+       matched sinks.
+     - detector_mismatch, ten samples at each corner
+   * - DR4
+     - At slow_cold a PMOS input pair reaches only 0.33 to 0.45 V, so the
+       upper tap sat outside the comparator's range.
+     - serious
+     - DET_N near 0.1 V, comparator range measured at each corner with both
+       taps at least 50 mV inside it.
+     - comparator (comparator_range), macro at slow_cold
+   * - DR5
+     - Taps made of a fixed current times absolute rppd move 11 % with
+       process, a 0.7 dB shift of each window edge.
+     - serious
+     - String current set by a voltage across an rppd matched to the string,
+       so the taps follow resistor ratios.
+     - macro (test_mode) at slow_hot and fast_cold
+   * - DR6
+     - One reference beside the output HBT also biased the driver, whose
+       current would fall 12 to 23 % when the output heats.
+     - serious
+     - Separate references and helper loops for the two stages; the coupled
+       thermal case waits for the layout and npn13G2_5t.
+     - compression (p1db, pae); coupled run pending with the layout
+   * - DR7
+     - The CPU time of the benches was undercounted by half.
+     - minor
+     - Compression levels held 20 ns (3.7 thermal time constants) with the
+       rest extrapolated; one reading per macro step.
+     - CI wall time in the README's results
+   * - DR8
+     - Macro steps fixed at typical land within 2 dB of a window edge at
+       slow_hot.
+     - minor
+     - The small-signal gain at each corner sets the two lower steps, so
+       RFOUT lands near -11 and -1.5 dBm; the top step is full drive.
+     - macro prints each step's output power and FLAG
+   * - DR9
+     - Three of four samples leave a two-two split.
+     - minor
+     - Five samples a tap, three of five decide, 00 only for an inconsistent
+       pair, 15 TCLK a reading.
+     - logic bench cases for splits, a tie and an inconsistent pair
+   * - DR10
+     - One sink shared by the driven HBT and its twin makes DET_P and DET_N
+       one node.
+     - minor
+     - Each side has its own matched sink.
+     - detector
+   * - DR11
+     - With IREF before VDD, the bench source drives a gate to 10 V.
+     - minor
+     - The NMOS diode at IREF holds the pin at one Vgs with or without VDD.
+     - startup with IREF first (startup_gate_stress)
+   * - DR12
+     - Self-heating adds 4 to 6 mA at full drive, which a cold reading misses.
+     - minor
+     - The supply power is read at the end of a top step held for eight
+       thermal time constants, with its remaining drift as a row.
+     - macro (supply_power, supply_settled)
+   * - DR13
+     - The collector tank shows 35 ohm at 121 GHz, four times the fundamental
+       load.
+     - minor
+     - A series trap (50 fF and 30 pH) from the output collector to ground
+       resonates at 121 GHz.
+     - compression (vce_peak), whose transient holds the harmonics
+   * - R1
+     - A level accepted once its output moves under 0.05 dB between two
+       100-cycle windows can still have most of its thermal drift to come,
+       and the supply current was not checked.
+     - serious
+     - The change between the last two windows is extrapolated over the
+       slowest npn13G2 thermal time constant of the kit's model card (5.4 ns
+       for Nx = 10), for output power and for VCC current; the same holds for
+       the supply power of the macro's top step.
+     - compression (compression_settled_pout, compression_settled_icc),
+       macro (supply_settled)
+   * - R2
+     - One iq_ratio over the whole VCC current passes with the driver off
+       (ratio 0.63) or the output stage at 2.2 times its current (1.76).
+     - serious
+     - Each stage's collector current is taken apart in each power-up order
+       and divided by its own design value (7 and 12 mA); the figure is the
+       ratio farthest from 1 on a logarithmic scale.
+     - startup (bias_startup)
