@@ -2,7 +2,7 @@ caepa60 bias helper loops, loop gain and phase margin
 * ----------------------------------------------------------------------------
 * biasloop.sp  helper loops broken at the reference sense
 * ----------------------------------------------------------------------------
-* The RF stages and their coils load the bias lines as in the top level.
+* The RF stages and their coils load the bias lines as in the macro.
 * Each loop is broken between its line and its reference's sense input by a
 * probe of a series voltage and a shunt current (Tian), both AC, one at a
 * time. The loop gain T gives the phase margin at |T| = 1.
@@ -10,17 +10,9 @@ caepa60 bias helper loops, loop gain and phase margin
 
 .param vac_out = 0 iac_out = 0 vac_drv = 0 iac_drv = 0
 
-* blocks of the macro
-xbias iref vb_drv vs_drv vb_out vs_out vdd 0 bias
-xdrv  rfin db dbr dc dcf vcc vb_drv 0 driver
-xlin  db dbr coil l=30p wire=50
-xld   dc dcf coil l=80p wire=40
-xout  dc ob obr oc ocf oe ot oo rfout vcc vb_out 0 output
-xlis  ob obr coil l=11p wire=40
-xlc   oc ocf coil l=40p wire=20
-xle   oe 0 coil l=3p wire=5
-xlt   ot 0 coil l=20p wire=10
-xlo   oc oo coil l=0 wire=49
+* RF chain with its coils, both loops open at the references' sense
+.include cells/amplifier.spice
+xamp  rfin rfout vcc vdd 0 iref vb_drv vs_drv vb_out vs_out amplifier
 xsup  vcc vdd iref 0 supplies
 rin   rfin 0 50
 rout  rfout 0 50

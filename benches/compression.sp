@@ -2,6 +2,7 @@ caepa60 compression at 60.5 GHz
 * ----------------------------------------------------------------------------
 * compression.sp  drive sweep held to thermal steady state
 * ----------------------------------------------------------------------------
+.include cells/amplifier.spice
 .include cells/caepa60.spice
 .include benches/fixture.inc
 

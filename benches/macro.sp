@@ -6,6 +6,7 @@ caepa60 whole macro with the test logic acting
 * lands near -11 and -1.5 dBm. The top step is full drive, 3 dB above the
 * typical input P1dB, and is held long enough to settle thermally before
 * the supply power is read.
+.include cells/amplifier.spice
 .include cells/caepa60.spice
 .include benches/fixture.inc
 .include benches/testlogic.inc
@@ -60,8 +61,9 @@ let a1 = 2*sqrt(2*50*p1)
 let a2 = 2*sqrt(2*50*p2)
 alterparam amp1 = $&a1
 alterparam amp2 = $&a2
-* Full drive is -6 dBm available, 3 dB above the typical input P1dB.
-let a3 = 2*sqrt(2*50*1e-3*10^(-6/10))
+* Full drive is -7.4 dBm available, 3 dB above the typical input P1dB of
+* -10.4 dBm (compression at tt).
+let a3 = 2*sqrt(2*50*1e-3*10^(-7.4/10))
 alterparam amp3 = $&a3
 reset
 

@@ -2,6 +2,7 @@ caepa60 S-parameters, 1 to 120 GHz
 * ----------------------------------------------------------------------------
 * sparams.sp  small-signal gain, match and stability
 * ----------------------------------------------------------------------------
+.include cells/amplifier.spice
 .include cells/caepa60.spice
 .include benches/fixture.inc
 

@@ -5,6 +5,7 @@ caepa60 start-up on a slow supply ramp
 * Each order runs once. Supplies ramp over 10 us. With the supplies first,
 * IREF rises at 12 us; with IREF first, the supplies start at 2 us. IREF is
 * removed at 30 us to read the current of the unbiased stages.
+.include cells/amplifier.spice
 .include cells/caepa60.spice
 
 .param sup_start = 0

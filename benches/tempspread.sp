@@ -2,6 +2,7 @@ caepa60 gain over temperature
 * ----------------------------------------------------------------------------
 * tempspread.sp  60.5 GHz gain at -40, 27 and 105 C
 * ----------------------------------------------------------------------------
+.include cells/amplifier.spice
 .include cells/caepa60.spice
 .include benches/fixture.inc
 

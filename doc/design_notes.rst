@@ -1,0 +1,64 @@
+===================
+caepa60 design notes
+===================
+
+Each design failure met while building caepa60 is kept here with its cause
+and its fix, in the order it was met.
+
+1. Low-frequency instability of the first RF chain
+===================================================
+
+The first chain, with plain 2 pF returns under the two shunt coils and no
+base resistors, had a Rollett K of -6.5 at 18 GHz. The shunt coils resonate
+with their return capacitors well below the band, where the HBTs have far
+more gain than at 60 GHz. An rppd of about 2 to 3.5 ohm now damps each
+return, the supply feeds have series rppd and damped decoupling, and each
+driver device has a 37 ohm base resistor bypassed by 240 fF, so that the
+resistor acts below the band and costs little gain inside it.
+
+2. Reference collector near saturation
+======================================
+
+With a 20 um helper follower the reference collector sat at 0.27 V at
+typical, because the follower's Vgs took most of the bias line voltage. The
+helper PMOS is now 80 um wide at minimum length, which puts the collector
+near 0.4 V.
+
+3. Starved PMOS mirror at slow_hot
+==================================
+
+With a 5 um PMOS unit at 100 uA, the mirror diode needed 0.97 V of Vgs at
+slow_hot, left the six-fold copy too little drain voltage and gave the
+references 345 uA in place of 600 uA, so both stages idled at 0.61 of their
+design current. The unit is now 20 um (four fingers of 5 um), and every
+copy is made of the same finger.
+
+4. Gain below 10 dB at slow_hot
+===============================
+
+With 0.6 mA per emitter in both stages the least gain from 59 to 62 GHz
+was 9.2 dB at slow_hot, while fast_cold had 19 dB and a K of only 1.28. The
+gain fell by 0.45 dB/GHz through the band because the 12.5 ohm driver base
+resistors and the device input capacitance made a pole near the band.
+Raising the density alone bought 0.9 dB and cost the fast_cold match. The
+base resistors are now bypassed above the band, the driver runs at
+0.8 mA per emitter and the output stage at 0.7 mA per emitter, and the
+matching was tuned at all four corners at once. A temperature-compensating
+sink at the RF bases was tried and dropped, because the self-heating of the
+RF devices and the unequal ballast drops outweighed it.
+
+5. Helper loop margin at fast_cold
+==================================
+
+After the density change the driver helper loop had 40 degrees of phase
+margin at fast_cold, where the follower and the reference are fastest. The
+compensation capacitor at each reference collector went from 2 pF to 4 pF,
+which gives at least 53 degrees at every corner.
+
+6. Settle cycles eaten by the synchroniser
+==========================================
+
+Counting the two settle cycles from where the samples reach the tally left
+the comparator one TCLK cycle after a tap switch, less than its 3 ns delay
+at 500 MHz. The tap now switches three phases before its first counted
+sample, so the comparator settles for two whole cycles on each tap.
