@@ -37,7 +37,7 @@ rsrc  rfs rfin 50
 bsin  msin 0 v = v(rfout)*sin(2*pi*60.5e9*time)
 bcos  mcos 0 v = v(rfout)*cos(2*pi*60.5e9*time)
 bpin  mpin 0 v = v(rfin)*(v(rfs) - v(rfin))/50
-bvce  mvce 0 v = v(xdut.oc) - v(xdut.oe)
+bvce  mvce 0 v = v(xdut.xamp.oc) - v(xdut.xamp.oe)
 
 .control
 set wr_singlescale

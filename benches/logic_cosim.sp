@@ -49,8 +49,8 @@ meas tran flag1_within find v(flag1) at=55n
 meas tran flag0_within find v(flag0) at=55n
 meas tran flag1_above  find v(flag1) at=85n
 meas tran flag0_above  find v(flag0) at=85n
-let failed = (vdd_level lt 0) or (flag1_within lt 0) or (flag0_within lt 0)
-let failed = failed or (flag1_above lt 0) or (flag0_above lt 0)
+let failed = (vdd_level lt -0.5) or (flag1_within lt -0.5) or (flag0_within lt -0.5)
+let failed = failed or (flag1_above lt -0.5) or (flag0_above lt -0.5)
 if failed
   echo "error: a FLAG measurement failed"
   quit 1

@@ -51,7 +51,7 @@ set wr_vecnames
 * small-signal gain with 50 ohm on both sides
 ac lin 1 60.5e9 60.5e9
 let gss = 4*mag(v(rfout))^2
-let gss_db = 10*log10(gss[0])
+let gss_db = 10*log10(gss)
 echo "gain_ss_db = $&gss_db"
 
 * step amplitudes, EMF of a 50 ohm source for the target output power

@@ -38,13 +38,13 @@ xbuf  cmpbuf cmp vdd 0 sg13g2_buf_1
 
 * gate-source voltages of the bias generator
 bg1   g1 0 v = abs(v(iref))
-bg2   g2 0 v = abs(v(vdd) - v(xdut.xbias.pg))
-bg3   g3 0 v = abs(v(xdut.vb_out) - v(xdut.xbias.cro))
-bg4   g4 0 v = abs(v(xdut.vb_drv) - v(xdut.xbias.crd))
+bg2   g2 0 v = abs(v(vdd) - v(xdut.xamp.xbias.pg))
+bg3   g3 0 v = abs(v(xdut.vb_out) - v(xdut.xamp.xbias.cro))
+bg4   g4 0 v = abs(v(xdut.vb_drv) - v(xdut.xamp.xbias.crd))
 bgm   gmax 0 v = max(max(v(g1), v(g2)), max(v(g3), v(g4)))
 
-.save v(gmax) @q.xdut.xdrv.xq1.qnpn13g2[ic] @q.xdut.xdrv.xq2.qnpn13g2[ic]
-.save @q.xdut.xout.xq1.qnpn13g2[ic] @q.xdut.xout.xq2.qnpn13g2[ic]
+.save v(gmax) @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
+.save @q.xdut.xamp.xout.xq1.qnpn13g2[ic] @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
 
 .control
 set wr_singlescale
@@ -52,8 +52,8 @@ set wr_vecnames
 
 * supplies first, then IREF first
 tran 20n 40u 0 20n
-let drv = @q.xdut.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xdrv.xq2.qnpn13g2[ic]
-let out = @q.xdut.xout.xq1.qnpn13g2[ic] + @q.xdut.xout.xq2.qnpn13g2[ic]
+let drv = @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
+let out = @q.xdut.xamp.xout.xq1.qnpn13g2[ic] + @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
 let m_dn = 1e30
 let m_on = 1e30
 let m_df = 1e30
@@ -69,8 +69,8 @@ alterparam sup_start = 2u
 alterparam ref_start = 0
 reset
 tran 20n 40u 0 20n
-let drv = @q.xdut.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xdrv.xq2.qnpn13g2[ic]
-let out = @q.xdut.xout.xq1.qnpn13g2[ic] + @q.xdut.xout.xq2.qnpn13g2[ic]
+let drv = @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
+let out = @q.xdut.xamp.xout.xq1.qnpn13g2[ic] + @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
 let m_dn = 1e30
 let m_on = 1e30
 let m_df = 1e30

@@ -62,3 +62,35 @@ Counting the two settle cycles from where the samples reach the tally left
 the comparator one TCLK cycle after a tap switch, less than its 3 ns delay
 at 500 MHz. The tap now switches three phases before its first counted
 sample, so the comparator settles for two whole cycles on each tap.
+
+7. B-source probes on a net that moved
+======================================
+
+After the RF chain became its own level, the compression bench's Vce probe
+still named the old collector net. ngspice made a new floating net for it,
+and the transient operating point failed. Every probe now names the net
+under the amplifier instance (``xdut.xamp``), and a bench that fails its
+operating point fails its run.
+
+8. Output P1dB and PAE at slow_hot
+==================================
+
+At slow_hot (1.08 V, 105 C, wcs) the output stage compresses early and
+softly: the output P1dB is 0.4 dBm and the PAE at P1dB 3.5 %, against 4.3 dBm
+and 6.0 % at typical. The interstage swing stays linear, the bias line stays
+at 0.835 V and the collector keeps 0.8 V of Vce, so neither the driver, the
+bias nor the headroom sets the limit. The stage's DC current rises only
+from 13 to 18 mA, so it runs out of current before its fundamental reaches
+the 27 mA that 3 dBm needs into 7 ohm. Three changes were simulated at
+slow_hot: 30 emitters in place of 20 (1.1 to 1.3 dBm), a 150 ohm ballast
+in place of 500 ohm (1.2 dBm), and no collector feed resistor (0.6 dBm).
+None reaches 3 dBm, and the first two raise the full-drive power at
+typical, which already exceeds 50 mW. The row stays open with its best
+figure.
+
+9. Comparison floor of the co-simulation proof deck
+===================================================
+
+The proof deck marked a failed FLAG measurement with -1 and tested for a
+value below zero, so a low FLAG pin that settled at -19 nV read as a failed
+measurement at slow_cold. The test is now against -0.5 V.
