@@ -11,8 +11,6 @@ caepa60 whole macro with the test logic acting
 .include benches/fixture.inc
 .include benches/testlogic.inc
 
-.param amp1 = 0.02 amp2 = 0.06 amp3 = 0.3
-
 xdut  rfin rfout vcc vdd 0 iref det_p det_n sel selb cmp caepa60
 xsup  vcc vdd iref 0 supplies
 xlog  tclk test_en cmp sel selb flag0 flag1 vdd 0 testlogic
@@ -27,7 +25,7 @@ cfl0  flag0 0 1p
 cfl1  flag1 0 1p
 
 * drive, three steps of 42 ns ramped over 20 cycles
-vamp  amp 0 pwl(0 0 0.33n {amp1} 42n {amp1} 42.33n {amp2} 84n {amp2} 84.33n {amp3} 130n {amp3})
+vamp  amp 0 pwl(0 0 0.33n 0.02 42n 0.02 42.33n 0.06 84n 0.06 84.33n 0.3 130n 0.3)
 brf   rfs 0 v = v(amp)*sin(2*pi*60.5e9*time)
 vac   rfs rfsa dc 0 ac 1
 rsrc  rfsa rfin 50
@@ -59,13 +57,13 @@ let p1 = 1e-3*10^((-11 - gss_db)/10)
 let p2 = 1e-3*10^((-1.5 - gss_db)/10)
 let a1 = 2*sqrt(2*50*p1)
 let a2 = 2*sqrt(2*50*p2)
-alterparam amp1 = $&a1
-alterparam amp2 = $&a2
-* Full drive is -7.4 dBm available, 3 dB above the typical input P1dB of
-* -10.4 dBm (compression at tt).
-let a3 = 2*sqrt(2*50*1e-3*10^(-7.4/10))
-alterparam amp3 = $&a3
-reset
+* Full drive is -8.1 dBm available, 3 dB above the typical input P1dB of
+* -11.1 dBm (compression at tt).
+let a3 = 2*sqrt(2*50*1e-3*10^(-8.1/10))
+
+* The PWL is altered in place, because a reset restarts the co-simulated
+* logic, and Icarus then hung in some mismatch samples.
+alter @vamp[pwl] = [ 0 0 0.33n $&a1 42n $&a1 42.33n $&a2 84n $&a2 84.33n $&a3 130n $&a3 ]
 
 save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd)
 save v(xsup.vccs) v(xsup.vdds) v.xsup.vcc#branch v.xsup.vdd#branch

@@ -11,8 +11,8 @@ xcret br   brs cap_cmim w=36u l=36u                   $ 2 pF return of the shunt
 xrret brs  gnd gnd rppd w=80u l=0.4u                  $ 2.2 ohm damps the coil and return cap below 40 GHz
 
 * base feed
-xrs1  bl b1 gnd rppd w=5.4u l=0.5u                    $ 37 ohm series base resistor, keeps K above 1 below the band
-xrs2  bl b2 gnd rppd w=5.4u l=0.5u                    $ same for the second device
+xrs1  bl b1 gnd rppd w=5.1u l=0.5u                    $ 39 ohm series base resistor, keeps K above 1 below the band
+xrs2  bl b2 gnd rppd w=5.1u l=0.5u                    $ same for the second device
 xcs1  bl b1 cap_cmim w=12.6u l=12.6u                  $ 240 fF bypass, so the resistor acts below the band
 xcs2  bl b2 cap_cmim w=12.6u l=12.6u                  $ same for the second device
 xrbl  vbias bl gnd rppd w=1u l=2.93u                  $ 833 ohm ballast, 10 kohm per emitter as in the reference

@@ -94,3 +94,22 @@ figure.
 The proof deck marked a failed FLAG measurement with -1 and tested for a
 value below zero, so a low FLAG pin that settled at -19 nV read as a failed
 measurement at slow_cold. The test is now against -0.5 V.
+
+10. Co-simulated logic hung after a reset
+=========================================
+
+The macro bench first ran an AC analysis for the small-signal gain, then set
+the drive steps with alterparam and a reset. The reset starts a second
+Icarus instance of the test logic in the same ngspice process, and in two of
+seven mismatch samples both threads of ngspice's Icarus shim then waited on
+each other forever, with one second of CPU time spent. The bench now alters
+the drive PWL in place and never resets, and those samples run.
+
+11. Detector tap and stability at fast_cold
+===========================================
+
+With the detector's 64 fF tap on RFOUT in place of the first estimate, the
+least K at fast_cold fell to 0.89 at 40 GHz. The input and interstage coils
+and the driver base resistors were tuned again at all four corners with the
+detector in place, which gives a K of 1.16 at fast_cold and costs 0.5 dB of
+gain at slow_hot.
