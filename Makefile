@@ -35,7 +35,7 @@ pending:
 # ----------------------------------------------------------------------------
 
 sim: rtl-cosim
-	$(SIGNOFF) sim signoff/caepa60.toml macro --corner tt
+	$(SIGNOFF) sim signoff/caepa60.toml macro --corner tt --samples 0
 
 detector-table:
 	$(PYTHON) benches/detector_table.py

@@ -1,10 +1,153 @@
-* comparator stub
-vdd vdd 0 {vdd_aux}
-r1 vdd 0 1k
+caepa60 comparator delay and input range around the threshold taps
+* ----------------------------------------------------------------------------
+* comparator.sp  delay at 10 mV overdrive, margin of the taps to the range
+* ----------------------------------------------------------------------------
+* The taps come from the detector, string and comparator wired as in the
+* macro, with RFOUT undriven. A second comparator is the device under test.
+* Its inp is held at a level through the DET_P source (1.8 kohm, 1.3 pF),
+* and its inn steps through the tap source (12 kohm, the high tap's string
+* and gate), as it does when the test logic switches taps.
+*
+* A level passes when the output resolves both edges within 3 ns, each edge
+* a 100 mV step of inn that ends 10 mV beyond the level (-90 mV to +10 mV of
+* inp - inn for the rising output, the reverse for the falling one). Delay
+* runs from the source crossing the level to the output at VDD/2. The input
+* range is the span of passing levels, found on a 10 mV grid: every level
+* from the low tap to the high tap must pass, and each edge is the last
+* passing level stepping outward from its tap. range_margin_mv is the
+* smaller of the two tap-to-edge distances, and reads -10 when a level
+* between the taps, or a tap itself, fails. delay_ns is the worst of the
+* four edges taken at the two taps.
+
+* VDD through the bond wire, the device under test on its own source
+vdd   vdds 0 {vdd_aux}
+ldd   vdds vddl 0.5n
+rdd   vddl vdd 0.1
+vddc  vddcs 0 {vdd_aux}
+lddc  vddcs vddcl 0.5n
+rddc  vddcl vddc 0.1
+
+* taps as the macro makes them, high tap selected first
+rrf   rfout 0 50
+xdet  rfout det_p det_n vdd 0 detector
+xthr  det_n sel selb tap vdd 0 threshold
+xcmp  det_p tap cmp vdd 0 comparator
+vsel  sels 0 {vdd_aux}
+rsel  sels sel 50
+xinv  selb sel vdd 0 sg13g2_inv_1
+xbuf  cmpbuf cmp vdd 0 sg13g2_buf_1
+rdp   det_p 0 100k
+cdp   det_p 0 1p
+rdn   det_n 0 100k
+cdn   det_n 0 1p
+
+* device under test, edges of 100 ps
+vlev  lev 0 0.3
+rp    lev inp 1.8k
+cp    inp 0 1.3p
+vstep inns lev pwl(0 0.09 1n 0.09 1.1n -0.01 7n -0.01 7.1n -0.09 9n -0.09 9.1n 0.01 15n 0.01)
+rn    inns inn 12k
+xdut  inp inn out vddc 0 comparator
+xload outbuf out vddc 0 sg13g2_buf_1
+
 .control
 set num_threads=1
+
+* Values that outlive an analysis are kept in set variables, because each
+* analysis opens a new plot that hides the vectors of the last one.
+save v(tap) v(vddc) i(vddc) v(inns) v(out)
 op
-let x = v(vdd)
-echo "delay_ns = $&x"
+let tap = 1e3*v(tap)
+let current = -1e6*i(vddc)
+let half = 0.5*v(vddc)
+set tap_high = "$&tap"
+set comparator_ua = "$&current"
+set half = "$&half"
+alter vsel dc = 0
+op
+let tap = 1e3*v(tap)
+set tap_low = "$&tap"
+echo "tap_high_mv = $tap_high"
+echo "tap_low_mv = $tap_low"
+echo "comparator_ua = $comparator_ua"
+
+* Phase 1 walks from the low tap up to the high tap, phase 2 from the high
+* tap upward, phase 3 from the low tap downward. Levels are in mV.
+set phase = 1
+set level = "$tap_low"
+set edge_high = "$tap_high"
+set edge_low = "$tap_low"
+set inside = 1
+set delay = 0
+set done = 0
+while $done = 0
+  let volts = $level/1000
+  set volts = "$&volts"
+  alter vlev dc = $volts
+  tran 2p 15n
+  let rise = 1
+  let fall = 1
+  meas tran rise trig v(inns) val=$volts td=0.5n fall=1 targ v(out) val=$half td=0.5n rise=1
+  meas tran fall trig v(inns) val=$volts td=8n rise=1 targ v(out) val=$half td=8n fall=1
+  let slow = rise
+  if fall > rise
+    let slow = fall
+  end
+  let pass = slow < 3e-9
+
+  * tap delays
+  let at_tap = (abs($level - $tap_low) < 1e-3) | (abs($level - $tap_high) < 1e-3)
+  if ($phase = 1) & at_tap & (slow > $delay)
+    set delay = "$&slow"
+  end
+
+  * next level
+  if $phase = 1
+    if pass = 0
+      set inside = 0
+    end
+    let next = $level + 10
+    if abs($level - $tap_high) < 1e-3
+      set phase = 2
+      let next = $tap_high + 10
+    else
+      if next > $tap_high
+        let next = $tap_high
+      end
+    end
+  else
+    if $phase = 2
+      if (pass = 0) | ($level > 1000)
+        set phase = 3
+        let next = $tap_low - 10
+      else
+        set edge_high = "$level"
+        let next = $level + 10
+      end
+    else
+      if (pass = 0) | ($level < -100)
+        set done = 1
+      else
+        set edge_low = "$level"
+      end
+      let next = $level - 10
+    end
+  end
+  set level = "$&next"
+end
+
+let delay_ns = 1e9*$delay
+let margin = $edge_high - $tap_high
+let margin_low = $tap_low - $edge_low
+if margin_low < margin
+  let margin = margin_low
+end
+if $inside = 0
+  let margin = -10
+end
+echo "range_high_mv = $edge_high"
+echo "range_low_mv = $edge_low"
+echo "delay_ns = $&delay_ns"
+echo "range_margin_mv = $&margin"
 .endc
 .end

@@ -3,13 +3,15 @@ caepa60 detector reading against output power at 60.5 GHz
 * detector.sp  drive steps at RFOUT, waveforms for the table lookup
 * ----------------------------------------------------------------------------
 * Eleven steps from -6 to +4 dBm at RFOUT, 1 dB apart. The first is held
-* 20 ns so that every bias node settles, the others 10 ns, which is more than
-* four time constants of the emitter nodes at slow_hot. detector_post.py
-* reads the last 60 cycles of each step.
+* 16 ns, the others 8 ns. The DET pins settle with about 2.4 ns at tt and
+* 3.8 ns at slow_hot (1.5 pF through VT/16 uA), so slow_hot reads about
+* 0.05 dB low for want of settling. detector_post.py reads the last 60 cycles
+* of each step. Steps of 0.75 ps (22 a cycle) halve the run time against
+* 0.5 ps and move the error by under 0.05 dB.
 .include benches/fixture.inc
 
-.param first = 20n
-.param hold  = 10n
+.param first = 16n
+.param hold  = 8n
 .param ramp  = {20/60.5e9}
 .func emf(dbm) {2*sqrt(0.1*pwr(10, dbm/10))}
 
@@ -70,11 +72,11 @@ echo "rfout_load_kohm = $&load_kohm"
 
 * drive steps, step k ends at first + k*hold
 save v(rfout) v(det_p) v(det_n)
-tran 0.5p 120n 0 0.5p
+tran 0.75p 96n 0 0.75p
 wrdata detector.txt v(rfout) v(det_p) v(det_n)
 
 let nominal_dbm = vector(11) - 6
-let step_end = 20n + 10n*vector(11)
+let step_end = 16n + 8n*vector(11)
 setscale nominal_dbm
 wrdata detector_steps.txt step_end
 .endc

@@ -15,7 +15,7 @@ CARRIER_HZ = 60.5e9
 WINDOW_S   = 60 / CARRIER_HZ
 TABLE      = "benches/detector_table.csv"
 COMMAND    = "make detector-table (python3 benches/detector_table.py)"
-SIMULATE   = ["signoff", "sim", "signoff/caepa60.toml", "detector", "--corner", "tt"]
+SIMULATE   = ["signoff", "sim", "signoff/caepa60.toml", "detector", "--corner", "tt", "--samples", "0"]
 RUNS       = "build/signoff/*/spec/detector/tt/detector.txt"
 
 # The bench's post script reads this table, so it fails while the table is

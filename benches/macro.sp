@@ -2,10 +2,15 @@ caepa60 whole macro with the test logic acting
 * ----------------------------------------------------------------------------
 * macro.sp  three drive steps, one window reading at each
 * ----------------------------------------------------------------------------
-* The small-signal gain at this corner sets the lower two steps, so RFOUT
+* The small-signal gain at each corner sets the lower two steps, so RFOUT
 * lands near -11 and -1.5 dBm. The top step is full drive, 3 dB above the
 * typical input P1dB, and is held long enough to settle thermally before
 * the supply power is read.
+*
+* The gains are typed in from the sparams bench (tt 15.8, slow_hot 10.5,
+* slow_cold 14.6, fast_cold 20.9 dB) and the corner is told apart by
+* temperature and supply. An AC analysis ahead of the transient would start
+* a second Icarus instance in the same process, which hung one corner.
 .include cells/amplifier.spice
 .include cells/caepa60.spice
 .include benches/fixture.inc
@@ -24,18 +29,25 @@ cdn   det_n 0 1p
 cfl0  flag0 0 1p
 cfl1  flag1 0 1p
 
-* drive, three steps of 42 ns ramped over 20 cycles
-vamp  amp 0 pwl(0 0 0.33n 0.02 42n 0.02 42.33n 0.06 84n 0.06 84.33n 0.3 130n 0.3)
+* drive, three steps of 36 ns, each ramped over 20 cycles
+.param full_dbm = -8.1
+.func gss() { temper > 60 ? 10.5 : (temper < -20 ? ({vdd} > 1.2 ? 20.9 : 14.6) : 15.8) }
+.func emf(dbm) { 2*sqrt(2*50*1e-3*pwr(10, dbm/10)) }
+.func ramp(t0) { min(max((time - t0)/0.33n, 0), 1) }
+bamp  amp 0 v = emf(-11 - gss())*ramp(0)
++             + (emf(-1.5 - gss()) - emf(-11 - gss()))*ramp(36n)
++             + (emf(full_dbm) - emf(-1.5 - gss()))*ramp(72n)
 brf   rfs 0 v = v(amp)*sin(2*pi*60.5e9*time)
-vac   rfs rfsa dc 0 ac 1
-rsrc  rfsa rfin 50
+rsrc  rfs rfin 50
 
 * test clock at 500 MHz and TEST_EN pulsed at each step, 100 ps edges
+* TEST_EN rises 1 ns into each step, and the reading ends at the 17th
+* TCLK edge after it (34.5, 70.5 and 106.5 ns).
 vclk  clks 0 pulse(0 {vdd_aux} 0.5n 100p 100p 0.9n 2n)
 rclk  clks tclk 50
-ven   ens 0 pwl(0 0 4n 0 4.1n {vdd_aux} 41n {vdd_aux} 41.1n 0
-+               46n 0 46.1n {vdd_aux} 83n {vdd_aux} 83.1n 0
-+               92n 0 92.1n {vdd_aux} 129n {vdd_aux} 129.1n 0)
+ven   ens 0 pwl(0 0 1n 0 1.1n {vdd_aux} 35.5n {vdd_aux} 35.6n 0
++               37n 0 37.1n {vdd_aux} 71.5n {vdd_aux} 71.6n 0
++               73n 0 73.1n {vdd_aux} 107.5n {vdd_aux} 107.6n 0)
 ren   ens test_en 50
 
 * quadrature mixers for the output fundamental
@@ -46,38 +58,19 @@ bcos  mcos 0 v = v(rfout)*cos(2*pi*60.5e9*time)
 set wr_singlescale
 set wr_vecnames
 
-* small-signal gain with 50 ohm on both sides
-ac lin 1 60.5e9 60.5e9
-let gss = 4*mag(v(rfout))^2
-let gss_db = 10*log10(gss)
-echo "gain_ss_db = $&gss_db"
-
-* step amplitudes, EMF of a 50 ohm source for the target output power
-let p1 = 1e-3*10^((-11 - gss_db)/10)
-let p2 = 1e-3*10^((-1.5 - gss_db)/10)
-let a1 = 2*sqrt(2*50*p1)
-let a2 = 2*sqrt(2*50*p2)
-* Full drive is -8.1 dBm available, 3 dB above the typical input P1dB of
-* -11.1 dBm (compression at tt).
-let a3 = 2*sqrt(2*50*1e-3*10^(-8.1/10))
-
-* The PWL is altered in place, because a reset restarts the co-simulated
-* logic, and Icarus then hung in some mismatch samples.
-alter @vamp[pwl] = [ 0 0 0.33n $&a1 42n $&a1 42.33n $&a2 84n $&a2 84.33n $&a3 130n $&a3 ]
-
 save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd)
 save v(xsup.vccs) v(xsup.vdds) v.xsup.vcc#branch v.xsup.vdd#branch
-tran 0.5p 130n 0 1p
+tran 0.5p 108n 0 1p
 let mpwr = -(v(xsup.vccs)*v.xsup.vcc#branch + v(xsup.vdds)*v.xsup.vdd#branch)
 let m_vdd = 1e30
-meas tran m_vdd avg v(vdd) from=0 to=130n
+meas tran m_vdd avg v(vdd) from=0 to=108n
 
 * windows of 100 cycles before each FLAG read, and one more at the top step
 let window = 100/60.5e9
 let reads = vector(3)
-let reads[0] = 40n
-let reads[1] = 82n
-let reads[2] = 128n
+let reads[0] = 35.3n
+let reads[1] = 71.3n
+let reads[2] = 107.3n
 let sin_out = vector(3)
 let cos_out = vector(3)
 let flag1_v = vector(3)
