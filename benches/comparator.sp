@@ -11,10 +11,11 @@ caepa60 comparator delay and input range around the threshold taps
 * A level passes when the output resolves both edges within 3 ns, each edge
 * a 100 mV step of inn that ends 10 mV beyond the level (-90 mV to +10 mV of
 * inp - inn for the rising output, the reverse for the falling one). Delay
-* runs from the source crossing the level to the output at VDD/2. The input
-* range is the span of passing levels, found on a 10 mV grid: every level
-* from the low tap to the high tap must pass, and each edge is the last
-* passing level stepping outward from its tap. range_margin_mv is the
+* runs from the source crossing the level (1.09 ns and 9.09 ns) to the output
+* at VDD/2. The input
+* range is the span of passing levels around the taps: levels 20 mV apart
+* from the low tap to the high tap must all pass, and each edge is the last
+* passing level outward from its tap, to 2.5 mV. range_margin_mv is the
 * smaller of the two tap-to-edge distances, and reads -10 when a level
 * between the taps, or a tap itself, fails. delay_ns is the worst of the
 * four edges taken at the two taps.
@@ -71,66 +72,92 @@ echo "tap_high_mv = $tap_high"
 echo "tap_low_mv = $tap_low"
 echo "comparator_ua = $comparator_ua"
 
-* Phase 1 walks from the low tap up to the high tap, phase 2 from the high
-* tap upward, phase 3 from the low tap downward. Levels are in mV.
+* Phase 1 walks from the low tap to the high tap in 20 mV steps. Phase 2
+* steps up from the high tap by 40 mV until a level fails, then halves the
+* interval four times, so the edge is known to 2.5 mV; phase 3 does the same
+* downward from the low tap. Levels are in mV.
 set phase = 1
 set level = "$tap_low"
-set edge_high = "$tap_high"
-set edge_low = "$tap_low"
 set inside = 1
 set delay = 0
+set good = "$tap_high"
+set bad = 0
+set found = 0
+set splits = 0
 set done = 0
 while $done = 0
   let volts = $level/1000
   set volts = "$&volts"
   alter vlev dc = $volts
-  tran 2p 15n
-  let rise = 1
-  let fall = 1
-  meas tran rise trig v(inns) val=$volts td=0.5n fall=1 targ v(out) val=$half td=0.5n rise=1
-  meas tran fall trig v(inns) val=$volts td=8n rise=1 targ v(out) val=$half td=8n fall=1
+  tran 10p 15n
+
+  * The delay of each edge runs to the last moment the output sat on the
+  * wrong side of VDD/2, so a glitch counts against it, and an output that
+  * already sat on the new side before the step fails.
+  let low = v(out) lt $half
+  let before_rise = vecmax((1 - low)*(time gt 0.9n)*(time lt 1.09n))
+  let before_fall = vecmax(low*(time gt 8.9n)*(time lt 9.09n))
+  let rise = vecmax(time*low*(time lt 7n)) - 1.09n
+  let fall = vecmax(time*(1 - low)) - 9.09n
   let slow = rise
   if fall > rise
     let slow = fall
   end
-  let pass = slow < 3e-9
-
-  * tap delays
-  let at_tap = (abs($level - $tap_low) < 1e-3) | (abs($level - $tap_high) < 1e-3)
-  if ($phase = 1) & at_tap & (slow > $delay)
-    set delay = "$&slow"
+  if before_rise or before_fall
+    let slow = 1
   end
+  let ok = slow lt 3e-9
 
-  * next level
   if $phase = 1
-    if pass = 0
+    if ok = 0
       set inside = 0
     end
-    let next = $level + 10
+    let at_tap = (abs($level - $tap_low) lt 1e-3) or (abs($level - $tap_high) lt 1e-3)
+    if at_tap & (slow > $delay)
+      set delay = "$&slow"
+    end
+    let next = $level + 20
+    if next > $tap_high
+      let next = $tap_high
+    end
     if abs($level - $tap_high) < 1e-3
       set phase = 2
-      let next = $tap_high + 10
-    else
-      if next > $tap_high
-        let next = $tap_high
-      end
+      let next = $tap_high + 40
     end
   else
-    if $phase = 2
-      if (pass = 0) | ($level > 1000)
-        set phase = 3
-        let next = $tap_low - 10
-      else
-        set edge_high = "$level"
-        let next = $level + 10
-      end
+    let step = 40
+    if $phase = 3
+      let step = -40
+    end
+    if ok
+      set good = "$level"
     else
-      if (pass = 0) | ($level < -100)
-        set done = 1
+      set bad = "$level"
+      set found = 1
+    end
+    let next = $level + step
+    if ($level > 1000) | ($level < -100)
+      set found = 1
+      set splits = 4
+    end
+    if $found
+      if $splits = 4
+        if $phase = 2
+          set edge_high = "$good"
+          set phase = 3
+          set good = "$tap_low"
+          set found = 0
+          set splits = 0
+          let next = $tap_low - 40
+        else
+          set edge_low = "$good"
+          set done = 1
+        end
       else
-        set edge_low = "$level"
+        let splits = $splits + 1
+        set splits = "$&splits"
+        let next = ($good + $bad)/2
       end
-      let next = $level - 10
     end
   end
   set level = "$&next"

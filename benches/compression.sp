@@ -13,7 +13,7 @@ rload rfout 0 50
 
 * drive levels
 * Available power -25, -22, -19 dBm for 4 ns each, then -16 to 0 dBm in
-* 2 dB steps for 10 ns each (1.8 thermal time constants of the output
+* 2 dB steps for 7 ns each (1.3 thermal time constants of the output
 * devices, the rest of the drift is extrapolated). Each step ramps over 20
 * carrier cycles.
 vamp  amp 0 pwl(
@@ -21,15 +21,15 @@ vamp  amp 0 pwl(
 + 4.0000n 0.03557 4.3306n 0.05024
 + 8.0000n 0.05024 8.3306n 0.07096
 + 12.0000n 0.07096 12.3306n 0.10024
-+ 22.0000n 0.10024 22.3306n 0.12619
-+ 32.0000n 0.12619 32.3306n 0.15887
-+ 42.0000n 0.15887 42.3306n 0.20000
-+ 52.0000n 0.20000 52.3306n 0.25179
-+ 62.0000n 0.25179 62.3306n 0.31698
-+ 72.0000n 0.31698 72.3306n 0.39905
-+ 82.0000n 0.39905 82.3306n 0.50238
-+ 92.0000n 0.50238 92.3306n 0.63246
-+ 102.0000n 0.63246 )
++ 19.0000n 0.10024 19.3306n 0.12619
++ 26.0000n 0.12619 26.3306n 0.15887
++ 33.0000n 0.15887 33.3306n 0.20000
++ 40.0000n 0.20000 40.3306n 0.25179
++ 47.0000n 0.25179 47.3306n 0.31698
++ 54.0000n 0.31698 54.3306n 0.39905
++ 61.0000n 0.39905 61.3306n 0.50238
++ 68.0000n 0.50238 68.3306n 0.63246
++ 75.0000n 0.63246 )
 brf   rfs 0 v = v(amp)*sin(2*pi*60.5e9*time)
 rsrc  rfs rfin 50
 
@@ -61,11 +61,11 @@ let ends[1] = 8n
 let ends[2] = 12n
 let k = 3
 while k lt 12
-  let ends[k] = 12n + (k - 2)*10n
+  let ends[k] = 12n + (k - 2)*7n
   let k = k + 1
 end
 
-tran 1p 102n 0 1p
+tran 1p 75n 0 1p
 
 * two windows of 100 cycles at the end of each level
 * A failed meas keeps its old value, so each starts from a sentinel that
@@ -111,7 +111,7 @@ while k lt 12
   let k = k + 1
 end
 let m_vcc = 1e30
-meas tran m_vcc avg v(xsup.vccs) from=0 to=102n
+meas tran m_vcc avg v(xsup.vccs) from=0 to=75n
 let vcc_volts = vector(12)*0 + m_vcc
 setscale levels
 wrdata compression.txt sin_last cos_last sin_prev cos_prev pin_last icc_last icc_prev vce_last vcc_volts

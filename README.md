@@ -34,7 +34,35 @@ IREF --> bias generator -----+--ballast---GND----+       detector, twin --> DET_
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below were made on 2026-12-20 by `signoff sim
+signoff/caepa60.toml BENCH --corner CORNER` on the schematic (no block is
+drawn yet), one bench and corner at a time. Compression figures come from
+the bench before its level holds were shortened from 10 ns to 7 ns, and
+before the last tuning of the input and interstage coils; they are marked
+with an asterisk. The next full `signoff run` replaces this table with the
+output of `python3 doc/results.py`. Every figure is from the schematic.
+
+| Figure | Limit | Unit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| Gain, least 59 to 62 GHz | >= 10 | dB | 15.8 | 10.5 | 14.6 | 20.9 |
+| S11, greatest 59 to 62 GHz | <= -8 | dB | -11.8 | -13.7 | -11.3 | -9.4 |
+| Rollett K, least 1 to 120 GHz | > 1 | | 1.61 | 2.70 | 1.66 | 1.16 |
+| abs(Delta), greatest 1 to 120 GHz | < 1 | | 0.979 | 0.978 | 0.980 | 0.981 |
+| Output P1dB | >= 3 | dBm | 4.3 * | 0.4 * | - | 8.4 * |
+| Vce peak at P1dB, VCC 1.32 V | < 1.6 | V | - | - | - | 1.59 * |
+| PAE at P1dB | >= 6 | % | 6.0 * | 3.5 * | - | 9.7 * |
+| Detector error, -5 to +3 dBm | <= 2 | dB | - | 0.5 | 0.3 | - |
+| Comparator delay at 10 mV | <= 3 | ns | 1.79 | 2.23 | 2.33 | - |
+| Supply power at full drive | <= 50 | mW | 56 (estimate) | | | |
+| Quiescent ratio after start-up | 0.5 to 2 | | 1.07 | 0.94 | 0.96 | 1.26 |
+| Helper loop phase margin | >= 45 | deg | 59.7 | 66.7 | 63.6 | 53.7 |
+| Gain spread -40 to 105 C (stretch) | <= 4 | dB | 3.96 | | | |
+
+The supply power estimate is the VCC current of the compression sweep at
+full drive (44.6 mA at 1.2 V) plus the VDD current of the bias generator
+and the detector path, not a macro run. A dash marks a figure that was not
+run at that corner yet. Rows that miss their limit are listed in
+`signoff/pending` with their reason.
 
 ## 3. Use
 
