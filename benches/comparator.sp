@@ -5,20 +5,21 @@ caepa60 comparator delay and input range around the threshold taps
 * The taps come from the detector, string and comparator wired as in the
 * macro, with RFOUT undriven. A second comparator is the device under test.
 * Its inp is held at a level through the DET_P source (1.8 kohm, 1.3 pF),
-* and its inn steps through the tap source (12 kohm, the high tap's string
-* and gate), as it does when the test logic switches taps.
+* and its inn steps through the tap source (13.5 kohm, the high tap's string
+* and gate at slow corners, 12.1 kohm at tt), as it does when the test logic
+* switches taps.
 *
 * A level passes when the output resolves both edges within 3 ns, each edge
 * a 100 mV step of inn that ends 10 mV beyond the level (-90 mV to +10 mV of
 * inp - inn for the rising output, the reverse for the falling one). Delay
 * runs from the source crossing the level (1.09 ns and 9.09 ns) to the output
-* at VDD/2. The input
-* range is the span of passing levels around the taps: levels 20 mV apart
-* from the low tap to the high tap must all pass, and each edge is the last
-* passing level outward from its tap, to 2.5 mV. range_margin_mv is the
-* smaller of the two tap-to-edge distances, and reads -10 when a level
-* between the taps, or a tap itself, fails. delay_ns is the worst of the
-* four edges taken at the two taps.
+* at VDD/2. The input range is the span of passing levels around the taps:
+* levels 20 mV apart from the low tap to the high tap must all pass, and each
+* edge is the last passing level outward from its tap, to 2.5 mV. The scan
+* stops at -100 mV and at 1 V. range_margin_mv is the smaller of the two
+* tap-to-edge distances, and reads -10 when a level between the taps, or a
+* tap itself, fails. delay_ns is the worst of the four edges taken at the two
+* taps.
 
 * VDD through the bond wire, the device under test on its own source
 vdd   vdds 0 {vdd_aux}
@@ -47,7 +48,7 @@ vlev  lev 0 0.3
 rp    lev inp 1.8k
 cp    inp 0 1.3p
 vstep inns lev pwl(0 0.09 1n 0.09 1.1n -0.01 7n -0.01 7.1n -0.09 9n -0.09 9.1n 0.01 15n 0.01)
-rn    inns inn 12k
+rn    inns inn 13.5k
 xdut  inp inn out vddc 0 comparator
 xload outbuf out vddc 0 sg13g2_buf_1
 

@@ -3,9 +3,9 @@ caepa60 detector reading against output power at 60.5 GHz
 * detector.sp  drive steps at RFOUT, waveforms for the table lookup
 * ----------------------------------------------------------------------------
 * Eleven steps from -6 to +4 dBm at RFOUT, 1 dB apart. The first is held
-* 16 ns, the others 8 ns. The DET pins settle with about 2.4 ns at tt and
-* 3.8 ns at slow_hot (1.5 pF through VT/16 uA), so slow_hot reads about
-* 0.05 dB low for want of settling. detector_post.py reads the last 60 cycles
+* 16 ns, the others 8 ns. The DET pins settle with a time constant near
+* 3 ns at tt and 4 ns at slow_hot (1.5 pF through VT over the 15 uA sink),
+* so slow_hot reads about 0.05 dB low for want of settling. detector_post.py reads the last 60 cycles
 * of each step. Steps of 0.75 ps (22 a cycle) halve the run time against
 * 0.5 ps and move the error by under 0.05 dB.
 .include benches/fixture.inc
@@ -17,8 +17,9 @@ caepa60 detector reading against output power at 60.5 GHz
 
 * ----------------------------------------------------------------------------
 * Drive stand-in: a 50 ohm source into RFOUT and the detector, 50 ohm load.
-* Swap this part for the whole macro driven at RFIN; the rest of the deck
-* reads only rfout, det_p and det_n.
+* Swap this part for the whole macro driven at RFIN. The tran part of the
+* deck reads only rfout, det_p and det_n; the RFOUT load figures use rfsa
+* and hold only for this stand-in.
 * ----------------------------------------------------------------------------
 vamp  amp 0 pwl(0 0 {ramp} {emf(-6)}
 +  {first} {emf(-6)} {first+ramp} {emf(-5)}

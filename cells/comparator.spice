@@ -13,14 +13,14 @@ xmb1  pbias nbias gnd gnd sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8
 xmb2  pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * preamp
-xmt   tail pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u    $ x10
+xmt   tail pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u    $ 62 uA
 xm1   da inp tail tail sg13_lv_pmos w=10u l=0.2u ng=4 ad=3.4p as=3.4p pd=20.68u ps=20.68u       $ small, to keep the kickback into the tap low
 xm2   db inn tail tail sg13_lv_pmos w=10u l=0.2u ng=4 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xrla  da gnd gnd rppd w=0.5u l=29u                    $ 15 kohm, outputs near 0.35 V
+xrla  da gnd gnd rppd w=0.5u l=29u                    $ 15 kohm, outputs near 0.45 V and a gain near 5
 xrlb  db gnd gnd rppd w=0.5u l=29u
 
 * second stage
-xmt2  tail2 pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ x5
+xmt2  tail2 pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 22 uA
 xm9   dc da tail2 tail2 sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm10  n2 db tail2 tail2 sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm11  dc dc gnd gnd sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u

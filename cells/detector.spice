@@ -32,7 +32,7 @@ xq2   vdd bp ep gnd npn13G2 Nx=1
 xq3   vdd bp ep gnd npn13G2 Nx=1
 xq4   vdd bp ep gnd npn13G2 Nx=1
 xcep  ep gnd cap_cmim w=11.5u l=11.5u                 $ 0.2 pF holds the emitter at 60.5 GHz
-xmsp  ep nb gnd gnd sg13_lv_nmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u    $ 16 uA
+xmsp  ep nb gnd gnd sg13_lv_nmos w=80u l=2u ng=8 ad=27.2p as=27.2p pd=160.7u ps=160.7u    $ 15 uA
 
 * undriven twin
 xq5   vdd bn en gnd npn13G2 Nx=1
@@ -40,7 +40,7 @@ xq6   vdd bn en gnd npn13G2 Nx=1
 xq7   vdd bn en gnd npn13G2 Nx=1
 xq8   vdd bn en gnd npn13G2 Nx=1
 xcen  en gnd cap_cmim w=11.5u l=11.5u
-xmsn  en nb gnd gnd sg13_lv_nmos w=400u l=2u ng=32 ad=136p as=136p pd=800.7u ps=800.7u   $ 80 uA, 64 uA for the twin and 16 uA for the threshold string
+xmsn  en nb gnd gnd sg13_lv_nmos w=400u l=2u ng=32 ad=136p as=136p pd=800.7u ps=800.7u   $ 84 uA, of which the threshold string brings 20 uA
 
 * output filter, corner near 1 GHz with the 1 pF pin load
 xrfp  ep det_p gnd rppd w=2u l=1u                     $ 165 ohm

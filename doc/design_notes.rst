@@ -113,3 +113,18 @@ least K at fast_cold fell to 0.89 at 40 GHz. The input and interstage coils
 and the driver base resistors were tuned again at all four corners with the
 detector in place, which gives a K of 1.16 at fast_cold and costs 0.5 dB of
 gain at slow_hot.
+
+12. Simulation time of the large-signal benches
+===============================================
+
+With the detector, comparator and threshold string in place, one run of the
+compression bench took more than 18 CPU minutes and one macro run more than
+20, against 10 for the compression bench with a resistive stand-in for the
+detector path. Run side by side on eight cores, neither finished within 40
+minutes of wall time, so a whole ``signoff run`` (ten macro runs, eight
+compression runs and 44 detector runs) has not been completed yet, and the
+open rows in ``signoff/pending`` come from single-corner runs of the earlier
+bench versions. The compression holds were cut from 10 ns to 7 ns and the
+macro steps from 42 ns to 36 ns; the comparator's internal time constants,
+which set the time step while the carrier runs, are the next thing to look
+at.
