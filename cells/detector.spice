@@ -2,8 +2,8 @@
 * detector.spice  HBT envelope detector with undriven twin
 * ----------------------------------------------------------------------------
 * The reading is V(det_p) - V(det_n). The twin runs at four times the current
-* of the driven side, so the zero-drive offset is VT ln 4, which offsets the
-* fall of the detector law with temperature. NMOS sinks hold the law
+* of the driven side, so the reading carries a VT ln 4 term that cancels most
+* of the fall of the detector law with temperature. NMOS sinks keep the law
 * independent of the bias current and of the supply.
 .subckt detector rfout det_p det_n vdd gnd
 
@@ -42,7 +42,7 @@ xq8   vdd bn en gnd npn13G2 Nx=1
 xcen  en gnd cap_cmim w=11.5u l=11.5u
 xmsn  en nb gnd gnd sg13_lv_nmos w=400u l=2u ng=32 ad=136p as=136p pd=800.7u ps=800.7u   $ 84 uA, of which the threshold string brings 20 uA
 
-* output filter, corner near 1 GHz with the 1 pF pin load
+* output filter, corner at 0.7 GHz with the 1 pF pin load
 xrfp  ep det_p gnd rppd w=2u l=1u                     $ 165 ohm
 xcfp  det_p gnd cap_cmim w=14u l=14u                  $ 0.3 pF
 xrfn  en det_n gnd rppd w=2u l=1u
