@@ -128,3 +128,16 @@ bench versions. The compression holds were cut from 10 ns to 7 ns and the
 macro steps from 42 ns to 36 ns; the comparator's internal time constants,
 which set the time step while the carrier runs, are the next thing to look
 at.
+
+13. Detector path
+=================
+
+With equal twin currents the reading drifted about 1 dB from -40 to 105 C,
+because of the VT term of the detector law; the twin now runs at four times
+the driven current, which adds VT ln 4 and leaves 0.12 dB. Rppd sinks made
+the driven current follow DET_P and the supply; weak-inversion NMOS sinks
+from one reference replaced them. A 42 fF tap lost 0.3 dB at the slow HBT
+corner and is now 64 fF. Single-finger PMOS wider than about 14 um showed
+0.66 V of |Vgs| at ss and -40 C against 0.43 V, so fingers stay at 10 um or
+less. A mirror-loaded comparator input kicked 50 to 80 mV back into the tap,
+so the preamp is resistor-loaded and feeds a second PMOS pair.
