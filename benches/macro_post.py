@@ -11,7 +11,7 @@ from measure import compression, waveform, window
 from measure.errors import MeasureError
 
 CARRIER_HZ = 60.5e9
-WINDOW_S   = 100 / CARRIER_HZ
+SUPPLY_WINDOW_S = 2e-9       # 121 carrier cycles and one TCLK cycle
 SENTINEL   = 1e29
 OUTPUT_NX  = 10
 REF_NX     = 1
@@ -36,7 +36,7 @@ errors = sum(window.is_error(code, p) for code, p in zip(codes, pout))
 # top step, thermal settling of the supply power
 tau = max(compression.thermal_tau(OUTPUT_NX), compression.thermal_tau(REF_NX))
 supply = data["supply_last"][2]
-drift = compression.remaining_drift(data["supply_prev"][2], supply, WINDOW_S, tau)
+drift = compression.remaining_drift(data["supply_prev"][2], supply, SUPPLY_WINDOW_S, tau)
 
 for step, (p, code) in enumerate(zip(pout, codes), start=1):
     print(f"step{step}_pout_dbm = {p:.4f}")
