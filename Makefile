@@ -14,9 +14,11 @@ all: rtl-cosim
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-# Every configuration except the locked limits, then the open items.
+# Every configuration except the locked limits, then the open items, which
+# are printed whether sign-off passed or not.
 
-test: pytest signoff pending
+test: pytest
+	@status=0; $(MAKE) -s signoff || status=1; $(MAKE) -s pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

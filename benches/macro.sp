@@ -65,6 +65,11 @@ bcos  mcos 0 v = v(rfout)*cos(2*pi*60.5e9*time)
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice lowers the truncation-error factor trtol from 7 to 1 for the
+* whole circuit once an XSPICE device is present, which made this deck
+* take 27 s per simulated ns against 14 s for the compression bench.
+* xtrtol keeps the time-step control that every other bench runs with.
+set xtrtol=7
 
 save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd)
 save v(xsup.vccs) v(xsup.vdds) v.xsup.vcc#branch v.xsup.vdd#branch

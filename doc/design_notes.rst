@@ -141,3 +141,23 @@ corner and is now 64 fF. Single-finger PMOS wider than about 14 um showed
 0.66 V of |Vgs| at ss and -40 C against 0.43 V, so fingers stay at 10 um or
 less. A mirror-loaded comparator input kicked 50 to 80 mV back into the tap,
 so the preamp is resistor-loaded and feeds a second PMOS pair.
+
+14. FLAG read before its pin had charged
+========================================
+
+The first whole ``signoff run`` counted all three drive steps as window
+errors at every corner and in every mismatch sample. The codes were right
+(01, 10 and 11 at -11, -1.5 and +6 dBm at typical) but the FLAG pins stood at
+0.11 V when the bench read them, 0.8 ns after the 17th TCLK edge. A
+sg13g2_buf_2 takes 3.8 ns to bring the 1 pF tester load to 80 % of VDD at
+slow_cold. The FLAG pins now have sg13g2_buf_8 drivers (1.0 ns), each step
+lasts 38 ns, and FLAG is read 2.8 ns after the 17th edge.
+
+The same run put the typical supply power 0.71 % short of settling against
+0.5 %: the last of its two 1.65 ns windows held the FLAG pins' charging
+current. The supply power is now averaged over two 2 ns windows, one TCLK
+cycle and 121 carrier cycles each, that end before FLAG moves.
+
+That run also refused the comparator and co-simulation rows, because their
+decks never use the corner's VCC: those blocks run from VDD alone, and the
+rows now say so.

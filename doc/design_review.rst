@@ -102,8 +102,8 @@ The table lists every case with its fix and its covering run.
    * - DR12
      - Self-heating adds 4 to 6 mA at full drive, which a cold reading misses.
      - minor
-     - The supply power is read at the end of a top step held for eight
-       thermal time constants, with its remaining drift as a row.
+     - The supply power is read 30 ns into the top step, about five and a
+       half thermal time constants, with its remaining drift as a row.
      - macro (supply_power, supply_settled)
    * - DR13
      - The collector tank shows 35 ohm at 121 GHz, four times the fundamental
@@ -128,6 +128,6 @@ The table lists every case with its fix and its covering run.
        (ratio 0.63) or the output stage at 2.2 times its current (1.76).
      - serious
      - Each stage's collector current is taken apart in each power-up order
-       and divided by its own design value (7 and 12 mA); the figure is the
+       and divided by its own design value (9.6 and 14 mA); the figure is the
        ratio farthest from 1 on a logarithmic scale.
      - startup (bias_startup)
