@@ -120,14 +120,24 @@ gain at slow_hot.
 With the detector, comparator and threshold string in place, one run of the
 compression bench took more than 18 CPU minutes and one macro run more than
 20, against 10 for the compression bench with a resistive stand-in for the
-detector path. Run side by side on eight cores, neither finished within 40
-minutes of wall time, so a whole ``signoff run`` (ten macro runs, eight
-compression runs and 44 detector runs) has not been completed yet, and the
-open rows in ``signoff/pending`` come from single-corner runs of the earlier
-bench versions. The compression holds were cut from 10 ns to 7 ns and the
-macro steps from 42 ns to 36 ns; the comparator's internal time constants,
-which set the time step while the carrier runs, are the next thing to look
-at.
+detector path. The compression holds were cut from 10 ns to 7 ns and the
+macro steps from 42 ns to 36 ns.
+
+The first whole ``signoff run`` took 5031 s in CI on eight cores. The next,
+with 38 ns steps, took 6700 s of wall time on a fresh clone, 93 % of the
+7200 s that CI allows: each of the ten macro runs (four corners and six
+mismatch samples) took 50 to 56 minutes, against 16 to 26 for a compression
+run, so the macro runs made two rounds of about 52 minutes on eight cores.
+The cause was in the simulator: once a deck holds an XSPICE device, ngspice
+lowers the truncation-error factor trtol from 7 to 1 for the whole circuit,
+so the macro deck alone ran under a time-step control seven times stricter
+than every other bench. The deck now sets ``xtrtol`` to the default of 7,
+which halves a macro run (26 minutes at typical) and brought the whole
+run on a fresh clone to 4423 s. The gain at the lowest
+step then reads 15.86 dB at typical against 16.04 dB under the stricter
+control, and the supply power 57.10 mW against 57.23 mW. The compression
+bench, which has always run with trtol at 7, may read its gain low by a
+similar amount; that was not measured.
 
 13. Detector path
 =================

@@ -34,35 +34,61 @@ IREF --> bias generator -----+--ballast---GND----+       detector, twin --> DET_
 
 ## 2. Results
 
-The figures below were made on 2026-12-20 by `signoff sim
-signoff/caepa60.toml BENCH --corner CORNER` on the schematic (no block is
-drawn yet), one bench and corner at a time. Compression figures come from
-the bench before its level holds were shortened from 10 ns to 7 ns, and
-before the last tuning of the input and interstage coils; they are marked
-with an asterisk. The next full `signoff run` replaces this table with the
-output of `python3 doc/results.py`. Every figure is from the schematic.
+The table below is the output of `python3 doc/results.py` on the
+`spec/values.csv` of one whole `make test` run: `bash .ci/run` on a fresh
+clone of commit d538cc9 with an empty HOME, made on 2026-12-21 on an eight-core
+machine, which took 4423 s of wall time. Every figure is from the
+schematic: no block is drawn yet. Where a row has several values at a
+corner (mismatch samples, or VCC at 1.32 V for the Vce peak), the cell is
+the worst of them. A dash marks a corner where the specification does not
+set the row.
 
 | Figure | Limit | Unit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
 | Gain, least 59 to 62 GHz | >= 10 | dB | 15.8 | 10.5 | 14.6 | 20.9 |
-| S11, greatest 59 to 62 GHz | <= -8 | dB | -11.8 | -13.7 | -11.3 | -9.4 |
-| Rollett K, least 1 to 120 GHz | > 1 | | 1.61 | 2.70 | 1.66 | 1.16 |
-| abs(Delta), greatest 1 to 120 GHz | < 1 | | 0.979 | 0.978 | 0.980 | 0.981 |
-| Output P1dB | >= 3 | dBm | 4.3 * | 0.4 * | - | 8.4 * |
-| Vce peak at P1dB, VCC 1.32 V | < 1.6 | V | - | - | - | 1.59 * |
-| PAE at P1dB | >= 6 | % | 6.0 * | 3.5 * | - | 9.7 * |
-| Detector error, -5 to +3 dBm | <= 2 | dB | - | 0.5 | 0.3 | - |
-| Comparator delay at 10 mV | <= 3 | ns | 1.79 | 2.23 | 2.33 | - |
-| Supply power at full drive | <= 50 | mW | 56 (estimate) | | | |
-| Quiescent ratio after start-up | 0.5 to 2 | | 1.07 | 0.94 | 0.96 | 1.26 |
+| Macro gain, test logic acting | >= 10 | dB | 15.9 | 10.5 | 14.6 | 21 |
+| S11, greatest 59 to 62 GHz | <= -8 | dB | -11.8 | -13.7 | -11.2 | -9.37 |
+| Rollett K, least 1 to 120 GHz | > 1 |  | 1.61 | 2.7 | 1.66 | 1.16 |
+| abs(Delta), greatest 1 to 120 GHz | < 1 |  | 0.979 | 0.978 | 0.98 | 0.981 |
+| Output P1dB | >= 3 | dBm | 3.52 | -0.436 | 1.52 | 7.68 |
+| Vce peak at P1dB, VCC 1.32 V | < 1.6 | V | 1.48 | 1.41 | 1.45 | 1.57 |
+| PAE at P1dB | >= 6 | % | 4.97 | 2.77 | 4.06 | 8.21 |
+| Detector error, -5 to +3 dBm | <= 2 | dB | 0.0001 | 0.469 | 0.295 | 0.218 |
+| Detector error, worst of 10 mismatch samples | <= 2 | dB | 0.223 | 0.683 | 0.415 | 0.31 |
+| Window errors | 0 | steps | 0 | 0 | 0 | 0 |
+| Window errors, worst of 6 mismatch samples | 0 | steps | 0 | - | - | - |
+| Supply power at full drive | <= 50 | mW | 57.1 | - | - | - |
+| Quiescent ratio after start-up, farthest from 1 | 0.5 to 2 |  | 1.07 | 0.935 | 0.959 | 1.26 |
 | Helper loop phase margin | >= 45 | deg | 59.7 | 66.7 | 63.6 | 53.7 |
-| Gain spread -40 to 105 C (stretch) | <= 4 | dB | 3.96 | | | |
+| Gain spread -40 to 105 C (stretch) | <= 4 | dB | 3.96 | - | - | - |
+| Comparator delay at 10 mV (project row) | <= 3 | ns | 1.88 | 2.31 | 2.42 | 1.68 |
+| Tap margin to comparator range (project row) | >= 50 | mV | 280 | 212 | 272 | 175 |
+| Largest sg13_lv Vgs at power-up (project row) | <= 1.32 | V | 0.806 | 0.727 | 0.724 | 0.887 |
+| RF stages with IREF at zero (project row) | <= 10 | uA | 1.41 | 6.95 | 0.666 | 0.718 |
 
-The supply power estimate is the VCC current of the compression sweep at
-full drive (44.6 mA at 1.2 V) plus the VDD current of the bias generator
-and the detector path, not a macro run. A dash marks a figure that was not
-run at that corner yet. Rows that miss their limit are listed in
-`signoff/pending` with their reason.
+The macro bench drives three steps per corner and reads FLAG at each; in
+that run every step read the code that its output power calls for:
+
+| Corner | Step 1 | Step 2 | Step 3 |
+|---|---|---|---|
+| tt | -10.9 dBm, FLAG 01 | -1.6 dBm, FLAG 10 | +6.0 dBm, FLAG 11 |
+| slow_hot | -11.0 dBm, FLAG 01 | -2.1 dBm, FLAG 10 | +0.9 dBm, FLAG 10 |
+| slow_cold | -11.0 dBm, FLAG 01 | -1.8 dBm, FLAG 10 | +4.5 dBm, FLAG 11 |
+| fast_cold | -10.9 dBm, FLAG 01 | -1.4 dBm, FLAG 10 | +10.4 dBm, FLAG 11 |
+
+The detector's table is made at typical, so at tt its reading error is
+that of the table's interpolation alone.
+
+At slow_hot the output compresses near 1 dBm, so the top step lands within
+the window, not above it, and the code 11 is never judged there; this
+follows from the P1dB miss below.
+
+Not met, and listed in `signoff/pending` with their reasons: the output
+P1dB at slow_hot and slow_cold, the PAE at P1dB at tt, slow_hot and
+slow_cold, and the supply power at full drive. Full drive is 3 dB above
+the typical input P1dB of -11.3 dBm; the top step is -8.1 dBm, just above
+it, and there the VCC current is about 45 mA. The real-number model, the
+logic flow and the drawn core are not built yet and stand there too.
 
 ## 3. Use
 
