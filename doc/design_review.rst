@@ -72,8 +72,10 @@ The table lists every case with its fix and its covering run.
    * - DR7
      - The CPU time of the benches was undercounted by half.
      - minor
-     - Compression levels held 20 ns (3.7 thermal time constants) with the
-       rest extrapolated; one reading per macro step.
+     - Compression levels held 7 ns (4 ns for the three lowest), with the
+       remaining thermal drift extrapolated and held to a row; one reading
+       per macro step; the macro deck keeps ngspice's default trtol under
+       co-simulation. A whole run took 4423 s on eight cores.
      - CI wall time in the README's results
    * - DR8
      - Macro steps fixed at typical land within 2 dB of a window edge at
