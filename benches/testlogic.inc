@@ -54,8 +54,9 @@ adac    [d_sel d_flag1 d_flag0]  [sel_out flag1_out flag0_out]  testlogic_dac
 * --------------------------------------------------------------- output pins
 xbuf_sel    sel    sel_out    vdd gnd  sg13g2_buf_2
 xinv_selb   selb   sel_out    vdd gnd  sg13g2_inv_2
-* FLAG pins carry 1 pF of tester load. A buf_2 took 3.8 ns to reach 80 %
-* of VDD into it at slow_cold; the buf_8 takes 1.0 ns.
+* FLAG pins carry 1 pF of tester load. In a transient of the kit cells
+* alone into 1 pF (MOS at ss, -40 C, 1.08 V; a design run, not kept as a
+* bench) a buf_2 took 3.8 ns to reach 80 % of VDD and a buf_8 1.0 ns.
 xbuf_flag1  flag1  flag1_out  vdd gnd  sg13g2_buf_8
 xbuf_flag0  flag0  flag0_out  vdd gnd  sg13g2_buf_8
 

@@ -123,8 +123,9 @@ compression bench took more than 18 CPU minutes and one macro run more than
 detector path. The compression holds were cut from 10 ns to 7 ns and the
 macro steps from 42 ns to 36 ns.
 
-The first whole ``signoff run`` took 5031 s in CI on eight cores. The next,
-with 38 ns steps, took 6700 s of wall time on a fresh clone, 93 % of the
+The first whole ``signoff run`` took 5031 s in CI on eight cores (commit
+2f5ebad). The next, with 38 ns steps, took 6700 s of wall time as
+``.ci/run`` on a fresh clone of commit a24b54e, 93 % of the
 7200 s that CI allows: each of the ten macro runs (four corners and six
 mismatch samples) took 50 to 56 minutes, against 16 to 26 for a compression
 run, so the macro runs made two rounds of about 52 minutes on eight cores.
@@ -133,9 +134,10 @@ lowers the truncation-error factor trtol from 7 to 1 for the whole circuit,
 so the macro deck alone ran under a time-step control seven times stricter
 than every other bench. The deck now sets ``xtrtol`` to the default of 7,
 which halves a macro run (26 minutes at typical) and brought the whole
-run on a fresh clone to 4423 s. The gain at the lowest
-step then reads 15.86 dB at typical against 16.04 dB under the stricter
-control, and the supply power 57.10 mW against 57.23 mW. The compression
+run on a fresh clone of commit d538cc9 to 4423 s. The gain at the lowest
+step then reads 15.86 dB at typical in that run against 16.04 dB under the
+stricter control in the run of a24b54e, and the supply power 57.10 mW
+against 57.23 mW. The compression
 bench, which has always run with trtol at 7, may read its gain low by a
 similar amount; that was not measured.
 
@@ -155,12 +157,13 @@ so the preamp is resistor-loaded and feeds a second PMOS pair.
 14. FLAG read before its pin had charged
 ========================================
 
-The first whole ``signoff run`` counted all three drive steps as window
+The first whole ``signoff run`` (CI on commit 2f5ebad) counted all three drive steps as window
 errors at every corner and in every mismatch sample. The codes were right
 (01, 10 and 11 at -11, -1.5 and +6 dBm at typical) but the FLAG pins stood at
-0.11 V when the bench read them, 0.8 ns after the 17th TCLK edge. A
-sg13g2_buf_2 takes 3.8 ns to bring the 1 pF tester load to 80 % of VDD at
-slow_cold. The FLAG pins now have sg13g2_buf_8 drivers (1.0 ns), each step
+0.11 V when the bench read them, 0.8 ns after the 17th TCLK edge (a
+rerun of the typical corner that saved the pin waveforms). In a transient
+of the kit cells alone into 1 pF, with the MOS at ss, -40 C and 1.08 V, a
+sg13g2_buf_2 took 3.8 ns to reach 80 % of VDD. The FLAG pins now have sg13g2_buf_8 drivers (1.0 ns), each step
 lasts 38 ns, and FLAG is read 2.8 ns after the 17th edge.
 
 The same run put the typical supply power 0.71 % short of settling against

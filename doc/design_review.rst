@@ -83,6 +83,8 @@ The table lists every case with its fix and its covering run.
      - minor
      - The small-signal gain at each corner sets the two lower steps, so
        RFOUT lands near -11 and -1.5 dBm; the top step is full drive.
+       At slow_hot the top step reaches only +0.9 dBm (run of d538cc9), so
+       the code 11 is not judged there until the P1dB row is met.
      - macro prints each step's output power and FLAG
    * - DR9
      - Three of four samples leave a two-two split.

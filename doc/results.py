@@ -6,14 +6,16 @@
 #
 # A row can have several values at one corner: mismatch samples, or a
 # supply set by the row's `at`. The cell shows the worst of them, the least
-# for a row with a lower limit and the greatest for one with an upper limit.
+# for a row with a lower limit, the greatest for one with an upper limit, and
+# the one farthest from 1 on a logarithmic scale for the start-up ratio.
 import csv
+import math
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
-# row, label, unit, limit, worst ("min" or "max")
+# row, label, unit, limit, worst ("min", "max" or "log1")
 ROWS = (
     ("gain", "Gain, least 59 to 62 GHz", "dB", ">= 10", "min"),
     ("function", "Macro gain, test logic acting", "dB", ">= 10", "min"),
@@ -28,7 +30,7 @@ ROWS = (
     ("test_mode", "Window errors", "steps", "0", "max"),
     ("test_mode_mismatch", "Window errors, worst of 6 mismatch samples", "steps", "0", "max"),
     ("supply_power", "Supply power at full drive", "mW", "<= 50", "max"),
-    ("bias_startup", "Quiescent ratio after start-up, farthest from 1", "", "0.5 to 2", "max"),
+    ("bias_startup", "Quiescent ratio after start-up, farthest from 1", "", "0.5 to 2", "log1"),
     ("bias_loop", "Helper loop phase margin", "deg", ">= 45", "min"),
     ("gain_temperature_spread", "Gain spread -40 to 105 C (stretch)", "dB", "<= 4", "max"),
     ("comparator_delay", "Comparator delay at 10 mV (project row)", "ns", "<= 3", "max"),
@@ -39,6 +41,8 @@ ROWS = (
 
 
 def worst(values, sense):
+    if sense == "log1":
+        return max(values, key=lambda value: abs(math.log(value)))
     return min(values) if sense == "min" else max(values)
 
 
