@@ -76,8 +76,11 @@ operating point fails its run.
 ==================================
 
 At slow_hot (1.08 V, 105 C, wcs) the output stage compresses early and
-softly: the output P1dB is 0.4 dBm and the PAE at P1dB 3.5 %, against 4.3 dBm
-and 6.0 % at typical. The interstage swing stays linear, the bias line stays
+softly: the output P1dB was 0.4 dBm and the PAE at P1dB 3.5 %, against
+4.3 dBm and 6.0 % at typical, in single-corner runs of the compression bench
+before the last coil tuning (note 11) and with 10 ns holds. The whole run
+of commit d538cc9 reads -0.4 dBm and 2.8 % at slow_hot, 1.5 dBm and 4.1 % at
+slow_cold, and 3.5 dBm and 5.0 % at typical. The interstage swing stays linear, the bias line stays
 at 0.835 V and the collector keeps 0.8 V of Vce, so neither the driver, the
 bias nor the headroom sets the limit. The stage's DC current rises only
 from 13 to 18 mA, so it runs out of current before its fundamental reaches
