@@ -7,7 +7,7 @@ PYTHON   := python3
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff pending sim detector-table clean
+.PHONY: all test pytest signoff pending sim bench detector-table clean
 
 all: rtl-cosim
 
@@ -38,6 +38,12 @@ pending:
 
 sim: rtl-cosim
 	$(SIGNOFF) sim signoff/caepa60.toml macro --corner tt --samples 0
+
+# One bench at one corner, for example make bench B=compression C=slow_hot
+B ?= sparams
+C ?= tt
+bench: rtl-cosim
+	$(SIGNOFF) sim signoff/caepa60.toml $(B) --corner $(C) --samples 0
 
 detector-table:
 	$(PYTHON) benches/detector_table.py

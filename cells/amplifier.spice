@@ -11,16 +11,21 @@
 xbias iref vb_drv vs_drv vb_out vs_out vdd gnd bias
 
 * driver stage
-xdrv  rfin db dbr dc dcf vcc vb_drv gnd driver
-xlin  db dbr coil l=23p wire=50                       $ 73 pH input shunt
-xld   dc dcf coil l=50p wire=40                       $ 90 pH driver collector shunt
+xdrv  rfin db dbr dc dcf dd vcc vb_drv gnd driver
+xlin  db dbr coil l=5p wire=50                        $ 55 pH input shunt
+xld   dc dcf coil l=10p wire=40                       $ 50 pH driver collector shunt
+xldm  dd gnd coil l=100p wire=20                      $ 120 pH damper coil
 
 * output stage
 xout  dc ob obr oc ocf oe ot oo om rfout vcc vb_out gnd output
-xlis  ob obr coil l=11p wire=40                       $ 51 pH interstage shunt
-xlc   oc ocf coil l=48p wire=20                       $ 68 pH collector shunt
-xle   oe gnd coil l=3p wire=5                         $ 8 pH emitter degeneration
-xlt   ot gnd coil l=20p wire=10                       $ 30 pH harmonic trap
-xlo   oc oo coil l=0 wire=44                          $ 44 pH series arm, the match wire itself
+xlis  ob obr coil l=40p wire=40                       $ 80 pH interstage shunt
+xlc   oc ocf coil l=25p wire=20                       $ 45 pH collector shunt, resonates the devices' output capacitance
+xle   oe gnd coil l=3p wire=5                         $ 8 pH emitter degeneration, holds K above 1 near 43 GHz
+xlt   ot gnd coil l=105p wire=10                      $ 115 pH harmonic trap
+xlo   oc oo coil l=26p wire=44                        $ 70 pH series arm of the L-section
 xlm   oo om coil l=0 wire=6                           $ 6 pH rest of the match wire
+
+* wire estimates from the core's ports to the coils
+cwdc  dc gnd 4f                                       $ 40 um driver collector to its coil
+cwoc  oc gnd 5f                                       $ 50 um output collector to the match
 .ends amplifier
