@@ -21,7 +21,7 @@ xq2   c bl e gnd npn13G2 Nx=10
 * The feed lowers the collector as the class-AB current rises, which holds
 * the peak Vce at 1.32 V. Each ohm more costs about 0.15 dB of P1dB at
 * slow_hot, where the collector runs closest to saturation.
-xrf   vcc cf gnd rppd w=16u l=0.5u                    $ 12.5 ohm
+xrf   vcc cf gnd rppd w=15u l=0.5u                    $ 13.3 ohm
 xcfd  cf  gnd cap_cmim w=36u l=36u                    $ 2 pF direct return of the collector coil
 xcf   cf cfs cap_cmim w=58u l=58u                     $ 5 pF feed decoupling
 xrcf  cfs gnd gnd rppd w=92u l=0.5u                   $ 2.2 ohm series damping of the decoupling

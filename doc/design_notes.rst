@@ -177,3 +177,53 @@ cycle and 121 carrier cycles each, that end before FLAG moves.
 That run also refused the comparator and co-simulation rows, because their
 decks never use the corner's VCC: those blocks run from VDD alone, and the
 rows now say so.
+
+15. Output P1dB, PAE and Vce on the 19 ohm load line
+====================================================
+
+The first chain worked on about 5 ohm at the output collector and ran out
+of current at slow_hot (design note 8). The chain was redrawn for about
+19 ohm in parallel form at the collector (``cells/output.spice``,
+``cells/amplifier.spice``). Each finding below comes from a transient of the
+RF chain with bias generator, detector and test path, 0.5 ps steps with the
+trapezoidal rule (the small-signal gain then reads within 0.07 dB of the
+AC gain), 4 ns levels and P1dB referred to the AC gain, run at slow_hot
+(1.08 V) for P1dB and PAE and at fast_cold with VCC at 1.32 V for the Vce
+peak. These runs are design runs outside CI; the rows are judged by the
+compression bench.
+
+- Network loss. With the damping resistors in series with each shunt
+  coil's return, the output network delivered only 52 % of the collector
+  power to the load, because the coil's reactive current flowed through
+  2.2 ohm. A direct 2 pF MIM at each cold end, with the damped branch in
+  parallel, raised it to 74 %, and a trap of 15 fF with 115 pH in place of
+  50 fF with 30 pH to 78 % (1.1 dB). Output-stage gain at slow_hot rose by
+  about 3.5 dB.
+- Stability. The higher-gain output stage showed S22 above 0 dB near
+  43 GHz at fast_cold (K 0.28). Le of 8 pH in place of 5 pH and no direct
+  return at the interstage coil restored K to 1.5.
+- Collector feed. The feed sets both the collector voltage at slow_hot and
+  the Vce peak at 1.32 V. At slow_hot the stage compresses softly from the
+  base-collector junction at the top of the swing, so P1dB follows the
+  collector voltage: 2.58, 2.90, 3.16, 3.56 and 4.01 dBm with 16, 14.3,
+  12.5, 10 and 7 ohm. At fast_cold and 1.32 V the Vce peak was 1.57 V with
+  14.3 ohm, 1.63 V with 12.5 ohm and 1.67 V with 10 ohm.
+- Bias that follows beta. Reference ballasts of 30 kohm against 3 kohm per
+  emitter in the RF stages shifted idle current from tt (-5 mA) to
+  slow_hot (+4.5 mA) and raised P1dB there to 3.5 dBm, but left fast_cold
+  with less current, less feed drop and a Vce peak of 1.68 V. Dropped.
+- DC emitter degeneration of 3 ohm, bypassed by 8 pF at 60 GHz, did not
+  hold the class-AB rise at fast_cold (20 to 33 mA) and raised the Vce
+  peak to 1.83 V. Dropped.
+- Driver load. The interstage gave the driver only 15 ohm, so the driver
+  needed 9 to 12 mA. A 150 fF series arm with an 80 pH shunt coil gives
+  about 40 ohm; with the driver at 7 mA (0.6 mA reference) slow_hot reached
+  3.44 dBm and 6.96 % but K fell to 0.75 at fast_cold. A damper of 100 ohm,
+  120 pH and 84 fF near 50 GHz and a 55 pH input coil hold K at 1.35 and
+  S11 under -13 dB and cost about 0.4 dB of P1dB at slow_hot.
+
+The chain as built reads, in these runs, P1dB 3.01 dBm and PAE 6.28 % at
+slow_hot, P1dB 5.7 dBm at tt and a Vce peak of 1.61 V at fast_cold and
+1.32 V, so P1dB at slow_hot and the Vce peak at fast_cold pull against each
+other through the feed by about 0.15 dB per 0.03 V. The compression bench
+of the whole run gives the figures that the rows judge.

@@ -135,3 +135,106 @@ The table lists every case with its fix and its covering run.
        and divided by its own design value (9.6 and 14 mA); the figure is the
        ratio farthest from 1 on a logarithmic scale.
      - startup (bias_startup)
+   * - DR14
+     - The output collector saw about 5 ohm real, so +3 dBm needed 23 mA of
+       fundamental at slow_hot, where the class-AB rise through a
+       beta-dependent ballast stopped at 17 mA: P1dB -0.4 dBm, PAE 2.8 %,
+       57.1 mW at typical full drive and 8 dB of P1dB spread over corners.
+     - serious
+     - The output network presents about 19 ohm in parallel form at the
+       collector, every coil's cold end returns through a direct MIM so
+       that the damping resistors carry no RF current (network loss 1.1 dB
+       in place of 2.8 dB), the driver works into about 40 ohm with a
+       series R-L-C damper near 50 GHz, and the output collector is fed
+       through 12.5 ohm of rppd (design note 15).
+     - compression (p1db, pae, vce_peak) at every corner, macro
+       (supply_power)
+   * - DR15
+     - A 1 ps maximum step read the transient small-signal gain 0.2 dB
+       under the .sp gain while compressed levels read only 0.02 to 0.05 dB
+       low, so P1dB read 0.4 to 0.5 dB high.
+     - serious
+     - P1dB is referred to the AC gain at 60.5 GHz of the same deck, and a
+       project row holds the transient gain at a level 20 dB under the
+       input P1dB within 0.3 dB of it.
+     - compression (project row on the transient gain)
+   * - DR16
+     - Linear interpolation on 2 dB steps read a Rapp p = 2 amplifier
+       0.14 dB low, and a crossing taken one level late passed the own
+       tests.
+     - serious
+     - 1 dB steps over the 4 dB around P1dB, with unit tests for a late
+       crossing and for a Rapp amplifier whose P1dB lies between levels.
+     - tests of measure/compression.py
+   * - DR17
+     - The detector rows drove RFOUT from a 50 ohm sine, so the PA's
+       harmonics and output impedance never reached the detector.
+     - serious
+     - The compression sweep reads DET_P - DET_N through the typical table
+       at every level whose output lies in -5 to +3 dBm; the block bench
+       stays for the mismatch rows and says so.
+     - compression (project row on the detector error)
+   * - DR18
+     - Both threshold taps were fractions of VDD - DET_N, so the window
+       edges moved 1.5 dB with VDD at tt.
+     - serious
+     - The string current is set by a zero-tempco sum of a Vbe and a PTAT
+       term across an rppd matched to the string.
+     - detector (window edge rows at every corner, in every mismatch
+       sample, and at tt with VDD at 1.08 and 1.32 V)
+   * - DR19
+     - The macro bench typed in each corner's gain and the full drive, so
+       stale values slid steps into the grace bands.
+     - minor
+     - One include holds them with the run that set each, and a project
+       row holds the two lower steps within 1 dB of their aims.
+     - macro (project row on the step offsets)
+   * - DR20
+     - The committed detector table was never remade.
+     - minor
+     - A [[rebuilt]] entry remakes and compares it.
+     - signoff rebuilt
+   * - DR21
+     - The 48 fF trap with 30 pH resonated near 133 GHz and nothing printed
+       the collector impedance at the second harmonic.
+     - minor
+     - A 15 fF trap with 115 pH resonates at 121 GHz, and a project row
+       holds the collector impedance at 121 GHz at or below that at
+       60.5 GHz.
+     - sparams (project row on the impedance ratio)
+   * - DR22
+     - startup_gate_stress probed four bias nodes but claimed every
+       sg13_lv gate.
+     - minor
+     - The start-up bench probes the gate-source and gate-drain voltage of
+       every sg13_lv device in both power-up orders.
+     - startup (startup_gate_stress)
+   * - DR23
+     - The bias generator, comparator, threshold string and the driver's
+       input match carried no wire-load estimates.
+     - minor
+     - The driver, output stage and bias generator are drawn and simulated
+       from their extracted netlists; the wires from the core's ports to
+       the coils keep their estimates in the RF chain.
+     - every bench of the models configuration
+   * - DR24
+     - One whole run summed about 590 CPU minutes, about 5 hours on a
+       two-core machine.
+     - serious
+     - Solver settings chosen by a run against the stricter ones, shorter
+       macro readings, fewer detector and compression levels; no row,
+       corner or sample is dropped.
+     - CPU minutes in the README's results
+   * - DR25
+     - Documents drifted from the cells, and the results table lacked the
+       stretch, logic, settling and co-simulation rows.
+     - minor
+     - Notes and pending reasons point at the cell or the run, and the
+       README table lists every row with its mark and the run's verdict.
+     - README from doc/results.py
+   * - DR26
+     - measure/waveform.py imported scipy, which requirements.txt did not
+       list.
+     - minor
+     - requirements.txt lists scipy.
+     - .ci/run on a fresh clone

@@ -1,66 +1,100 @@
 # ----------------------------------------------------------------------------
 # results.py  README results table from a sign-off run
 # ----------------------------------------------------------------------------
-# Reads spec/values.csv of a `signoff run` and prints the table of the main
-# rows at each corner as Markdown. The README's table is this output.
+# Prints, as Markdown, every [[spec]] row of every configuration in signoff/
+# with its worst value at each corner, read from build/signoff/NAME of the
+# last `signoff run`, and the run's mark for the row from report.json.
 #
 # A row can have several values at one corner: mismatch samples, or a
 # supply set by the row's `at`. The cell shows the worst of them, the least
 # for a row with a lower limit, the greatest for one with an upper limit, and
-# the one farthest from 1 on a logarithmic scale for the start-up ratio.
+# the one farthest from 1 on a logarithmic scale for a row with both.
+# A value from an extracted layout carries an x, one from the schematic none.
 import csv
+import json
 import math
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
-# row, label, unit, limit, worst ("min", "max" or "log1")
-ROWS = (
-    ("gain", "Gain, least 59 to 62 GHz", "dB", ">= 10", "min"),
-    ("function", "Macro gain, test logic acting", "dB", ">= 10", "min"),
-    ("input_match", "S11, greatest 59 to 62 GHz", "dB", "<= -8", "max"),
-    ("stability_k", "Rollett K, least 1 to 120 GHz", "", "> 1", "min"),
-    ("stability_delta", "abs(Delta), greatest 1 to 120 GHz", "", "< 1", "max"),
-    ("p1db", "Output P1dB", "dBm", ">= 3", "min"),
-    ("vce_peak", "Vce peak at P1dB, VCC 1.32 V", "V", "< 1.6", "max"),
-    ("pae", "PAE at P1dB", "%", ">= 6", "min"),
-    ("detector", "Detector error, -5 to +3 dBm", "dB", "<= 2", "max"),
-    ("detector_mismatch", "Detector error, worst of 10 mismatch samples", "dB", "<= 2", "max"),
-    ("test_mode", "Window errors", "steps", "0", "max"),
-    ("test_mode_mismatch", "Window errors, worst of 6 mismatch samples", "steps", "0", "max"),
-    ("supply_power", "Supply power at full drive", "mW", "<= 50", "max"),
-    ("bias_startup", "Quiescent ratio after start-up, farthest from 1", "", "0.5 to 2", "log1"),
-    ("bias_loop", "Helper loop phase margin", "deg", ">= 45", "min"),
-    ("gain_temperature_spread", "Gain spread -40 to 105 C (stretch)", "dB", "<= 4", "max"),
-    ("comparator_delay", "Comparator delay at 10 mV (project row)", "ns", "<= 3", "max"),
-    ("comparator_range", "Tap margin to comparator range (project row)", "mV", ">= 50", "min"),
-    ("startup_gate_stress", "Largest sg13_lv Vgs at power-up (project row)", "V", "<= 1.32", "max"),
-    ("rf_off_current", "RF stages with IREF at zero (project row)", "uA", "<= 10", "max"),
-)
+MARKS   = {"pass": "met", "fail": "not met"}
 
 
-def worst(values, sense):
-    if sense == "log1":
-        return max(values, key=lambda value: abs(math.log(value)))
-    return min(values) if sense == "min" else max(values)
+def config_rows(path):
+    """[[spec]] rows of a configuration and of the files it includes."""
+    text = tomllib.loads(path.read_text())
+    rows = list(text.get("spec", []))
+    include = text.get("include")
+    for name in ([include] if isinstance(include, str) else include or []):
+        rows += config_rows(Path(name))
+    return rows
 
 
-def main(path):
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f">= {row['min']:g}{unit}"
+    return f"<= {row['max']:g}{unit}"
+
+
+def worst(values, row):
+    if "min" in row and "max" in row:
+        return max(values, key=lambda value: abs(math.log(value)) if value > 0 else math.inf)
+    return min(values) if "min" in row else max(values)
+
+
+def marks(report):
+    found = {}
+    for item in report["checks"].get("spec", {}).get("items", []):
+        found[item["name"]] = item["status"]
+    return found
+
+
+def table(config, run):
+    rows = config_rows(config)
     values = defaultdict(lambda: defaultdict(list))
-    with open(path, newline="") as stream:
+    extracted = defaultdict(bool)
+    csv_path = run / "spec" / "values.csv"
+    if not csv_path.exists():
+        raise SystemExit(f"{csv_path}: missing, run signoff on {config} first")
+    with open(csv_path, newline="") as stream:
         for record in csv.DictReader(stream):
-            values[record["row"]][record["where"].split()[0]].append(float(record["value"]))
-    if not values:
-        raise SystemExit(f"{path}: no values")
-    print("| Figure | Limit | Unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
-    for row, label, unit, limit, sense in ROWS:
-        found = values.get(row, {})
-        cells = [f"{worst(found[corner], sense):.3g}" if found.get(corner) else "-"
+            corner = record["where"].split()[0]
+            values[record["row"]][corner].append(float(record["value"]))
+            extracted[record["row"]] |= record.get("netlist") == "layout"
+    report = json.loads((run / "report.json").read_text())
+    status = marks(report)
+
+    print(f"Configuration `{config.stem}`, verdict {report['verdict']}:")
+    print()
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Mark |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    for row in rows:
+        name = row["name"]
+        found = values.get(name, {})
+        tag = " x" if extracted[name] else ""
+        cells = [f"{worst(found[corner], row):.3g}{tag}" if found.get(corner) else "-"
                  for corner in CORNERS]
-        print(f"| {label} | {limit} | {unit} | " + " | ".join(cells) + " |")
+        mark = MARKS.get(status.get(name), status.get(name, "not run"))
+        if row.get("stretch"):
+            mark += " (stretch)"
+        print(f"| {name}: {row.get('about', '')} | {limit_text(row)} | "
+              + " | ".join(cells) + f" | {mark} |")
+    print()
+
+
+def main(root):
+    configs = sorted(path for path in Path("signoff").glob("*.toml")
+                     if not path.name.endswith(".limits.toml"))
+    if not configs:
+        raise SystemExit("no configuration in signoff/")
+    for config in configs:
+        table(config, root / config.stem)
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/caepa60/spec/values.csv"))
+    main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff"))

@@ -32,7 +32,26 @@ IREF --> bias generator -----+--ballast---GND----+       detector, twin --> DET_
                                          +------------ TAP_SEL ---------------+   TEST_EN, TCLK
 ```
 
-## 2. Results
+## 2. Pins
+
+The macro has the pins below. Every limit holds over 1.08 to 1.32 V on each
+supply and -40 to 105 C.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| RFIN | input | VCC | RF input, 50 ohm, DC blocked inside |
+| RFOUT | output | VCC | RF output into 50 ohm, DC blocked inside |
+| VCC | supply | VCC | collectors of both RF stages, 1.2 V nominal |
+| VDD | supply | VDD | bias generator, detector, comparator, threshold string and test logic, 1.2 V nominal |
+| GND | ground | both | common ground and RF reference |
+| IREF | input | VDD | 100 uA reference current into a diode-connected NMOS; zero turns the RF stages off |
+| DET_P | output | VDD | detector output, the reading is V(DET_P) - V(DET_N); load at least 100 kohm, at most 1 pF |
+| DET_N | output | VDD | undriven detector twin, foot of the threshold string |
+| TEST_EN | input | VDD | high runs the window test, low holds the test logic in reset |
+| TCLK | input | VDD | test clock, 500 MHz at most |
+| FLAG[1:0] | output | VDD | 00 no result, 01 below, 10 within, 11 above the window of -5 to +2 dBm |
+
+## 3. Results
 
 The table below is the output of `python3 doc/results.py` on the
 `spec/values.csv` of one whole `make test` run: `bash .ci/run` on a fresh
@@ -90,7 +109,7 @@ the typical input P1dB of -11.3 dBm; the top step is -8.1 dBm, just above
 it, and there the VCC current is about 45 mA. The real-number model, the
 logic flow and the drawn core are not built yet and stand there too.
 
-## 3. Use
+## 4. Use
 
 Two commands cover the daily work. The first simulates the whole macro at
 the typical corner, test logic included, and prints its figures. The
@@ -105,7 +124,7 @@ make test
 
 `.ci/run` installs the Python packages and runs `make test`.
 
-## 4. Tools
+## 5. Tools
 
 | Tool | Use |
 |---|---|
@@ -120,7 +139,7 @@ slow_hot, slow_cold and fast_cold. A row not met yet, and every part of
 the specification not built yet, stands in `signoff/pending` with its
 reason; `make test` prints that list.
 
-## 5. Files
+## 6. Files
 
 | Folder | Contents |
 |---|---|
