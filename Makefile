@@ -7,7 +7,7 @@ PYTHON   := python3
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff pending sim bench detector-table clean
+.PHONY: all test pytest signoff pending sim bench layout layout-pictures crossings crossings-% detector-table clean
 
 all: rtl-cosim
 
@@ -23,7 +23,7 @@ test: pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl-cosim
+signoff: rtl-cosim layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -31,6 +31,20 @@ signoff: rtl-cosim
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# The GDS goes to build/layout and is never committed; the pictures in doc/
+# are committed and made again on request. The script needs a Python with
+# the klayout module.
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout:
+	PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py
+
+layout-pictures:
+	PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py --pictures
 
 # ----------------------------------------------------------------------------
 # Design runs
@@ -44,6 +58,24 @@ B ?= sparams
 C ?= tt
 bench: rtl-cosim
 	$(SIGNOFF) sim signoff/caepa60.toml $(B) --corner $(C) --samples 0
+
+# Crossed corners, outside CI. Each bench runs its corners in turn, because
+# two runs of one bench share a folder; the three benches run side by side
+# with make -j3. The output is committed as doc/crossings.txt.
+CROSSINGS := tt_low tt_high ff_hot_low ss_cold_high ss_passives_fast ff_passives_slow
+CROSSING_BENCHES := sparams compression detector
+
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	$(MAKE) -j3 $(addprefix crossings-,$(CROSSING_BENCHES))
+	@{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0"; \
+	   cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES))); } > doc/crossings.txt
+
+crossings-%:
+	@for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim benches/crossings.toml $* --corner $$corner --samples 0 \
+	        >> build/crossings/$*.txt 2>&1 || echo "$* $$corner: run failed" >> build/crossings/$*.txt; \
+	done
 
 detector-table:
 	$(PYTHON) benches/detector_table.py

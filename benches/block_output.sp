@@ -1,0 +1,101 @@
+caepa60 output block, short compression sweep with the drawn output stage
+* ----------------------------------------------------------------------------
+* block_output.sp  P1dB of the RF chain with the drawn output stage
+* ----------------------------------------------------------------------------
+* The output stage is the extracted layout; the driver, the bias generator
+* and the coils are their schematics. The sweep starts where the AC gain
+* would give -6 dBm out and climbs in 1 dB steps until the gain has fallen
+* 1 dB under the AC gain. Each level is held 1 ns, so the devices'
+* self-heating does not settle: the figure is that of a fast sweep, and the
+* settled P1dB is the whole macro's compression row. At tt, holds of 0.5, 2
+* and 5 ns gave the same P1dB within 0.01 dB.
+.include cells/coil.spice
+.include cells/driver.spice
+.include cells/bias.spice
+.include cells/amplifier.spice
+.include benches/fixture.inc
+
+xamp  rfin rfout vcc vdd 0 iref vb_drv vb_drv vb_out vb_out amplifier
+xsup  vcc vdd iref 0 supplies
+rload rfout 0 50
+
+* drive, available power in dBm set by the sweep, each change smoothed
+* over 0.1 ns
+vlvl  lvls 0 dc -60
+rlvl  lvls lvl 1k
+clvl  lvl 0 100f
+bamp  amp 0 v = sqrt(0.4*pwr(10, v(lvl)/10))
+brf   rfe 0 v = v(amp)*sin(2*pi*60.5e9*time)
+vac   rfe rfs dc 0 ac 1
+rsrc  rfs rfin 50
+
+* quadrature products of the output, averaged over whole cycles by meas
+bsin  msin 0 v = v(rfout)*sin(2*pi*60.5e9*time)
+bcos  mcos 0 v = v(rfout)*cos(2*pi*60.5e9*time)
+
+.save v(rfout) v(msin) v(mcos)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* small-signal gain
+ac lin 1 60.5e9 60.5e9
+let gain_ac = db(2*v(rfout))
+set gain_text = "$&gain_ac"
+
+* sweep
+let pin_set = -gain_ac - 6
+set pin_text = "$&pin_set"
+alter vlvl dc = $&pin_set
+let tend = 1n
+stop when time > $&tend
+tran 1p 100n 0 1p
+
+* A failed meas keeps its old value, so each starts from a sentinel that
+* the post script refuses.
+let gain_ac = $gain_text
+let pin_set = $pin_text
+let target = gain_ac - 1
+let window = 20/60.5e9
+let hold = 1n
+let levels_max = 20
+let pin_dbm = vector(20)*0
+let sin_last = vector(20)*0 + 1e30
+let cos_last = vector(20)*0 + 1e30
+let used = vector(20)*0
+let n = 0
+while n lt levels_max
+  let tnow = time[length(time) - 1]
+  let t1 = tnow - window
+  let m_s = 1e30
+  let m_c = 1e30
+  meas tran m_s avg v(msin) from=$&t1 to=$&tnow
+  meas tran m_c avg v(mcos) from=$&t1 to=$&tnow
+  let pin_dbm[n] = pin_set
+  let sin_last[n] = m_s
+  let cos_last[n] = m_c
+  let used[n] = 1
+  let gain_now = db(2*sqrt(m_s^2 + m_c^2)) + 10 - pin_set
+  let n = n + 1
+  if gain_now le target
+    break
+  end
+  if n ge levels_max
+    break
+  end
+  let pin_set = pin_set + 1
+  alter vlvl dc = $&pin_set
+  let tend = tnow + hold
+  delete all
+  stop when time > $&tend
+  resume
+end
+
+let gain_ref = vector(20)*0 + gain_ac
+let level = vector(20)
+setscale level
+wrdata block_output.txt used pin_dbm sin_last cos_last gain_ref
+.endc
+.end
