@@ -5,8 +5,8 @@ caepa60 comparator delay and input range around the threshold taps
 * The taps come from the detector, string and comparator wired as in the
 * macro, with RFOUT undriven. A second comparator is the device under test.
 * Its inp is held at a level through the DET_P source (1.8 kohm, 1.3 pF),
-* and its inn steps through the tap source (13.5 kohm, the high tap's string
-* and gate at slow corners, 12.1 kohm at tt), as it does when the test logic
+* and its inn steps through the tap source (16.6 kohm, the high tap's string
+* and gate at slow corners, 15.2 kohm at tt), as it does when the test logic
 * switches taps.
 *
 * A level passes when the output resolves both edges within 3 ns, each edge
@@ -20,9 +20,14 @@ caepa60 comparator delay and input range around the threshold taps
 * tap-to-edge distances, and reads -10 when a level between the taps, or a
 * tap itself, fails. delay_ns is the worst of the four edges taken at the two
 * taps.
+*
+* Last, VDD ramps from zero over 20 us, slower than any tester supply, and
+* startup_ratio is the low tap above DET_N 5 us later over its DC value. The
+* reference under the string holds a second, dead state, which this shows
+* is left.
 
 * VDD through the bond wire, the device under test on its own source
-vdd   vdds 0 {vdd_aux}
+vdd   vdds 0 pwl(0 {vdd_aux} 1 {vdd_aux})
 ldd   vdds vddl 0.5n
 rdd   vddl vdd 0.1
 vddc  vddcs 0 {vdd_aux}
@@ -48,7 +53,7 @@ vlev  lev 0 0.3
 rp    lev inp 1.8k
 cp    inp 0 1.3p
 vstep inns lev pwl(0 0.09 1n 0.09 1.1n -0.01 7n -0.01 7.1n -0.09 9n -0.09 9.1n 0.01 15n 0.01)
-rn    inns inn 13.5k
+rn    inns inn 16.6k
 xdut  inp inn out vddc 0 comparator
 xload outbuf out vddc 0 sg13g2_buf_1
 
@@ -57,14 +62,18 @@ set num_threads=1
 
 * Values that outlive an analysis are kept in set variables, because each
 * analysis opens a new plot that hides the vectors of the last one.
-save v(tap) v(vddc) i(vddc) v(inns) v(out)
+save v(tap) v(vddc) i(vddc) v(inns) v(out) v(xthr.tlo) v(det_n) v(vdds)
 op
 let tap = 1e3*v(tap)
 let current = -1e6*i(vddc)
 let half = 0.5*v(vddc)
+let string_dc = v(xthr.tlo) - v(det_n)
+let supply = v(vdds)
 set tap_high = "$&tap"
 set comparator_ua = "$&current"
 set half = "$&half"
+set string_dc = "$&string_dc"
+set supply = "$&supply"
 alter vsel dc = 0
 op
 let tap = 1e3*v(tap)
@@ -177,5 +186,15 @@ echo "range_high_mv = $edge_high"
 echo "range_low_mv = $edge_low"
 echo "delay_ns = $&delay_ns"
 echo "range_margin_mv = $&margin"
+
+* start-up from a slow supply ramp, every node from zero
+alter @vdd[pwl] = [ 0 0 20u $supply 25u $supply ]
+tran 20n 25u uic
+let m_tlo = 1e30
+let m_dn = 1e30
+meas tran m_tlo find v(xthr.tlo) at=25u
+meas tran m_dn find v(det_n) at=25u
+let ratio = (m_tlo - m_dn)/$string_dc
+echo "startup_ratio = $&ratio"
 .endc
 .end

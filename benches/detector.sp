@@ -1,38 +1,41 @@
-caepa60 detector reading against output power at 60.5 GHz
+caepa60 detector reading and window edges against output power at 60.5 GHz
 * ----------------------------------------------------------------------------
-* detector.sp  drive steps at RFOUT, waveforms for the table lookup
+* detector.sp  drive steps at RFOUT, waveforms for the table and the edges
 * ----------------------------------------------------------------------------
-* Eleven steps from -6 to +4 dBm at RFOUT, 1 dB apart. The first is held
-* 16 ns, the others 8 ns. The DET pins settle with a time constant near
-* 3 ns at tt and 4 ns at slow_hot (1.5 pF through VT over the 15 uA sink),
-* so slow_hot reads about 0.05 dB low for want of settling. detector_post.py reads the last 60 cycles
-* of each step. Steps of 0.75 ps (22 a cycle) halve the run time against
-* 0.5 ps and move the error by under 0.05 dB.
+* Nine steps from -5 to +3 dBm at RFOUT, 1 dB apart, the judged range and
+* no more. detector_post.py reads the last 60 cycles of each step. The
+* first step charges the DET pins from rest and is held 12 ns, the others
+* 8 ns. The reading settles with a time constant near 3.3 ns at slow_hot,
+* the slowest corner, where these holds leave it within 0.11 dB of its
+* level 16 ns into a step.
+*
+* Steps of 1.5 ps (11 a cycle) and a reltol of 1e-3 take half the CPU time
+* of 0.75 ps and 1e-4 at tt. They move each window edge by 0.05 dB and each
+* reading by 1.2 %, which the typical table, made with the same settings,
+* takes up.
 .include benches/fixture.inc
 
-.param first = 16n
-.param hold  = 8n
-.param ramp  = {20/60.5e9}
+.param hold_first = 12n
+.param hold       = 8n
+.param ramp       = {20/60.5e9}
 .func emf(dbm) {2*sqrt(0.1*pwr(10, dbm/10))}
+.func edge(k)  {hold_first + (k - 1)*hold}
 
 * ----------------------------------------------------------------------------
 * Drive stand-in: a 50 ohm source into RFOUT and the detector, 50 ohm load.
 * Swap this part for the whole macro driven at RFIN. The tran part of the
-* deck reads only rfout, det_p and det_n; the RFOUT load figures use rfsa
-* and hold only for this stand-in.
+* deck reads only rfout, det_p, det_n and the taps; the RFOUT load figures
+* use rfsa and hold only for this stand-in.
 * ----------------------------------------------------------------------------
-vamp  amp 0 pwl(0 0 {ramp} {emf(-6)}
-+  {first} {emf(-6)} {first+ramp} {emf(-5)}
-+  {first+hold} {emf(-5)} {first+hold+ramp} {emf(-4)}
-+  {first+2*hold} {emf(-4)} {first+2*hold+ramp} {emf(-3)}
-+  {first+3*hold} {emf(-3)} {first+3*hold+ramp} {emf(-2)}
-+  {first+4*hold} {emf(-2)} {first+4*hold+ramp} {emf(-1)}
-+  {first+5*hold} {emf(-1)} {first+5*hold+ramp} {emf(0)}
-+  {first+6*hold} {emf(0)} {first+6*hold+ramp} {emf(1)}
-+  {first+7*hold} {emf(1)} {first+7*hold+ramp} {emf(2)}
-+  {first+8*hold} {emf(2)} {first+8*hold+ramp} {emf(3)}
-+  {first+9*hold} {emf(3)} {first+9*hold+ramp} {emf(4)}
-+  {first+10*hold} {emf(4)})
+vamp  amp 0 pwl(0 0 {ramp} {emf(-5)}
++  {edge(1)} {emf(-5)} {edge(1)+ramp} {emf(-4)}
++  {edge(2)} {emf(-4)} {edge(2)+ramp} {emf(-3)}
++  {edge(3)} {emf(-3)} {edge(3)+ramp} {emf(-2)}
++  {edge(4)} {emf(-2)} {edge(4)+ramp} {emf(-1)}
++  {edge(5)} {emf(-1)} {edge(5)+ramp} {emf(0)}
++  {edge(6)} {emf(0)} {edge(6)+ramp} {emf(1)}
++  {edge(7)} {emf(1)} {edge(7)+ramp} {emf(2)}
++  {edge(8)} {emf(2)} {edge(8)+ramp} {emf(3)})
 brf   rfs 0 v = v(amp)*sin(2*pi*60.5e9*time)
 vac   rfs rfsa dc 0 ac 1
 rsrc  rfsa rfout 50
@@ -56,12 +59,16 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* quiescent current of detector, string and comparator
+* quiescent current of detector, string and comparator, taps above DET_N
 op
 let supply_ua = -1e6*i(vdd)
 let det_n_mv = 1e3*v(det_n)
+let tap_low_mv = 1e3*(v(xthr.tlo) - v(det_n))
+let tap_high_mv = 1e3*(v(xthr.thi) - v(det_n))
 echo "supply_ua = $&supply_ua"
 echo "det_n_mv = $&det_n_mv"
+echo "tap_low_mv = $&tap_low_mv"
+echo "tap_high_mv = $&tap_high_mv"
 
 * load of the tap on RFOUT, from the stand-in's source and load currents
 ac lin 1 60.5e9 60.5e9
@@ -71,13 +78,14 @@ let load_kohm = 1e-3/real(ydet)
 echo "rfout_load_ff = $&load_ff"
 echo "rfout_load_kohm = $&load_kohm"
 
-* drive steps, step k ends at first + k*hold
-save v(rfout) v(det_p) v(det_n)
-tran 0.75p 96n 0 0.75p
-wrdata detector.txt v(rfout) v(det_p) v(det_n)
+* drive steps, step k ends at hold_first + k*hold
+option reltol=1e-3
+save v(rfout) v(det_p) v(det_n) v(xthr.tlo) v(xthr.thi)
+tran 1.5p 76n 0 1.5p
+wrdata detector.txt v(rfout) v(det_p) v(det_n) v(xthr.tlo) v(xthr.thi)
 
-let nominal_dbm = vector(11) - 6
-let step_end = 16n + 8n*vector(11)
+let nominal_dbm = vector(9) - 5
+let step_end = 12n + 8n*vector(9)
 setscale nominal_dbm
 wrdata detector_steps.txt step_end
 .endc

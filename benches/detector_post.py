@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# detector_post.py  reading error through the typical table
+# detector_post.py  reading error and window edges of the detector run
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -7,28 +7,40 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from measure import detector, waveform
+from measure import detector, waveform, window
 from measure.errors import MeasureError
 
 CARRIER_HZ = 60.5e9
 WINDOW_S   = 60 / CARRIER_HZ
 TABLE      = "benches/detector_table.csv"
-STEPS_DBM  = np.arange(-6, 5)
-JUDGED_DBM = (-5, 3)
+BUILT      = "detector_table.csv"
+COMMAND    = "make detector-table (python3 benches/detector_table.py)"
+STEPS_DBM  = np.arange(-5, 4)
+COLUMNS    = ("v(rfout)", "v(det_p)", "v(det_n)", "v(xthr.tlo)", "v(xthr.thi)")
 
 run = os.environ["SIGNOFF_DIR"]
-wave = waveform.read_wrdata(os.path.join(run, "detector.txt"),
-                            ("v(rfout)", "v(det_p)", "v(det_n)"))
+wave = waveform.read_wrdata(os.path.join(run, "detector.txt"), COLUMNS)
 steps = waveform.read_wrdata(os.path.join(run, "detector_steps.txt"), ("step_end",))
 nominal = steps["nominal_dbm"]
 if nominal.shape != STEPS_DBM.shape or (np.abs(nominal - STEPS_DBM) > 1e-9).any():
     raise MeasureError(f"detector_steps.txt lists {nominal}, expected {STEPS_DBM}")
 
-pout, reading = detector.step_readings(wave["time"], wave["v(rfout)"], wave["v(det_p)"],
-                                       wave["v(det_n)"], steps["step_end"], WINDOW_S, CARRIER_HZ)
+time, ends = wave["time"], steps["step_end"]
+pout, reading = detector.step_readings(time, wave["v(rfout)"], wave["v(det_p)"],
+                                       wave["v(det_n)"], ends, WINDOW_S, CARRIER_HZ)
+
+# The table this run would make is written ahead of any lookup, so that a
+# stale or missing committed table can still be remade from it.
+detector.write_table(os.path.join(run, BUILT), reading, pout, COMMAND)
+
 read = detector.lookup(detector.read_table(TABLE), reading)
-judged = (nominal >= JUDGED_DBM[0]) & (nominal <= JUDGED_DBM[1])
-error = detector.worst_error(read[judged], pout[judged])
+error = detector.worst_error(read, pout)
+
+# window edges in output power
+tap_low = 1e3 * detector.step_means(time, wave["v(xthr.tlo)"] - wave["v(det_n)"], ends, WINDOW_S)
+tap_high = 1e3 * detector.step_means(time, wave["v(xthr.thi)"] - wave["v(det_n)"], ends, WINDOW_S)
+edge_low = detector.edge_power(pout, reading, tap_low)
+edge_high = detector.edge_power(pout, reading, tap_high)
 
 for level, p, r, d in zip(nominal, pout, read, reading):
     name = f"m{-int(level)}" if level < 0 else f"p{int(level)}"
@@ -36,3 +48,6 @@ for level, p, r, d in zip(nominal, pout, read, reading):
     print(f"reading_mv_{name} = {d:.4f}")
     print(f"read_dbm_{name} = {r:.4f}")
 print(f"error_db = {error:.4f}")
+print(f"edge_low_dbm = {edge_low:.4f}")
+print(f"edge_high_dbm = {edge_high:.4f}")
+print(f"edge_error_db = {window.edge_error(edge_low, edge_high):.4f}")

@@ -11,15 +11,16 @@ lvdd   vdd_source  vdd_l   0.5n
 rvdd   vdd_l       vdd     0.1
 
 * ---------------------------------------------------------------- test pins
-vtclk  tclk_source  0  pulse(0 {vdd_aux} 1n 100p 100p 0.9n 2n)
+vtclk  tclk_source  0  pulse(0 {vdd_aux} 0.5n 100p 100p 0.4n 1n)
 rtclk  tclk_source  tclk  50
 ven    en_source    0  pwl(0 0 4n 0 4.1n {vdd_aux})
 ren    en_source    test_en  50
-* TEST_EN rises between the TCLK edges at 3.05 and 5.05 ns, so the high tap
-* is selected from the 8th edge after it (19 ns) to the 16th (35 ns). The
-* comparator answers as for a reading between the taps until then, and as for
-* one above both afterwards.
-vcmp   cmp_source   0  pwl(0 {vdd_aux} 21n {vdd_aux} 21.1n 0 37n 0 37.1n {vdd_aux})
+* TCLK runs at 1 GHz, as in the macro bench. TEST_EN rises between the TCLK
+* edges at 3.55 and 4.55 ns, so the high tap is selected from the 8th edge
+* after it (11.55 ns) to the 16th (19.55 ns). The comparator answers as for a
+* reading between the taps until the 17th edge, and as for one above both
+* afterwards.
+vcmp   cmp_source   0  pwl(0 {vdd_aux} 12.5n {vdd_aux} 12.6n 0 20.5n 0 20.6n {vdd_aux})
 rcmp   cmp_source   cmp  1k
 
 * -------------------------------------------------------------- test logic
@@ -35,20 +36,21 @@ cselb   selb   0  20f
 .control
 set num_threads=1
 save v(vdd) v(flag0) v(flag1) v(sel) v(selb)
-tran 5p 90n
+tran 5p 50n
 
-* FLAG takes the first result at the 17th edge (37 ns) and the second at the
-* 32nd (67 ns). A failed meas keeps the value set here and stops the run.
+* FLAG takes the first result at the 17th edge (20.55 ns) and the second at
+* the 32nd (35.55 ns). A failed meas keeps the value set here and stops the
+* run.
 let vdd_level    = -1
 let flag1_within = -1
 let flag0_within = -1
 let flag1_above  = -1
 let flag0_above  = -1
-meas tran vdd_level    find v(vdd)   at=55n
-meas tran flag1_within find v(flag1) at=55n
-meas tran flag0_within find v(flag0) at=55n
-meas tran flag1_above  find v(flag1) at=85n
-meas tran flag0_above  find v(flag0) at=85n
+meas tran vdd_level    find v(vdd)   at=30n
+meas tran flag1_within find v(flag1) at=30n
+meas tran flag0_within find v(flag0) at=30n
+meas tran flag1_above  find v(flag1) at=47n
+meas tran flag0_above  find v(flag0) at=47n
 let failed = (vdd_level lt -0.5) or (flag1_within lt -0.5) or (flag0_within lt -0.5)
 let failed = failed or (flag1_above lt -0.5) or (flag0_above lt -0.5)
 if failed

@@ -4,23 +4,36 @@ caepa60 whole macro with the test logic acting
 * ----------------------------------------------------------------------------
 * The small-signal gain at each corner sets the lower two steps, so RFOUT
 * lands near -11 and -1.5 dBm. The top step is full drive, 3 dB above the
-* typical input P1dB, and is held long enough to settle thermally before
-* the supply power is read.
+* typical input P1dB. Gains and levels come from macro_drive.inc.
 *
-* The supply power is averaged over two windows of 2 ns, 121 carrier
-* cycles and one TCLK cycle each, that end 30.3 ns into the top step. In
-* them the test logic only counts: SEL last moved at the 8th TCLK edge and
-* FLAG moves at the 17th, whose 1 pF loads would otherwise draw their
+* TCLK runs at 1 GHz, so one reading of 17 cycles fits a step of 23 ns. The
+* test logic must then close timing at 1 GHz in its flow. The tap switches
+* two cycles ahead of its first counted sample, and the deck prints how long
+* before that sample the comparator settled (settle_margin_ns) at each
+* step's own overdrive.
+*
+* Each step leads its reading by 2 ns. The first counted sample of the low
+* tap is taken 5.3 ns into the step and the middle one of five, which
+* decides, 7.3 ns in. The DET pins settle with a time constant near 3.3 ns
+* at slow_hot, and the step from -11 to -1.5 dBm crosses the low tap at
+* 55 % of its change, 2.8 ns in. The supply power is read 19 ns into the top
+* step. Read 30 ns into a 38 ns step it was still to drift by 0.006 % at
+* tt, which the thermal time constant of 5.5 ns raises to about 0.05 %.
+*
+* The supply power is averaged over two windows of 2 ns, 121 carrier cycles
+* and two TCLK cycles each, that end at the 17th TCLK edge of the reading.
+* In them the test logic only counts: SEL last moved at the 8th TCLK edge
+* and FLAG moves at the 17th, whose 1 pF loads would otherwise draw their
 * charge from VDD in one window and not the other.
 *
-* The gains are typed in from the sparams bench (tt 15.8, slow_hot 10.5,
-* slow_cold 14.6, fast_cold 20.9 dB) and the corner is told apart by
-* temperature and supply. An AC analysis ahead of the transient would start
-* a second Icarus instance in the same process, which hung one corner.
+* An AC analysis ahead of the transient would start a second Icarus instance
+* in the same process, which hung one corner, so the gain is read at the
+* lowest step.
 .include cells/amplifier.spice
 .include cells/caepa60.spice
 .include benches/fixture.inc
 .include benches/testlogic.inc
+.include benches/macro_drive.inc
 
 xdut  rfin rfout vcc vdd 0 iref det_p det_n sel selb cmp caepa60
 xsup  vcc vdd iref 0 supplies
@@ -35,27 +48,38 @@ cdn   det_n 0 1p
 cfl0  flag0 0 1p
 cfl1  flag1 0 1p
 
-* drive, three steps of 38 ns, each ramped over 20 cycles
-.param full_dbm = -8.1
-.func gss() { temper > 60 ? 10.5 : (temper < -20 ? ({vdd} > 1.2 ? 20.9 : 14.6) : 15.8) }
+* ----------------------------------------------------------------------------
+* Schedule
+* ----------------------------------------------------------------------------
+.param lead     = 2n
+.param step     = {lead + 21n}
+.param second   = {step}
+.param third    = {2*step}
+
+* drive, each step ramped over 20 cycles
 .func emf(dbm) { 2*sqrt(2*50*1e-3*pwr(10, dbm/10)) }
+.func drive(dbm) { emf(dbm - gain_db({vdd})) }
 .func ramp(t0) { min(max((time - t0)/0.33n, 0), 1) }
-bamp  amp 0 v = emf(-11 - gss())*ramp(0)
-+             + (emf(-1.5 - gss()) - emf(-11 - gss()))*ramp(38n)
-+             + (emf(full_dbm) - emf(-1.5 - gss()))*ramp(76n)
+bamp  amp 0 v = drive(step1_dbm)*ramp(0)
++             + (drive(step2_dbm) - drive(step1_dbm))*ramp(second)
++             + (emf(full_dbm) - drive(step2_dbm))*ramp(third)
 brf   rfs 0 v = v(amp)*sin(2*pi*60.5e9*time)
 rsrc  rfs rfin 50
+bgain gain_used 0 v = gain_db({vdd})
 
-* test clock at 500 MHz and TEST_EN pulsed at each step, 100 ps edges
-* TEST_EN rises 1 ns into each step, and the reading ends at the 17th
-* TCLK edge after it, 34.5 ns into the step. FLAG is read 2.8 ns later,
-* 0.2 ns before TEST_EN falls, which leaves its buffer 1.8 ns past the
-* 1.0 ns that it takes to charge the 1 pF pin at slow_cold.
-vclk  clks 0 pulse(0 {vdd_aux} 0.5n 100p 100p 0.9n 2n)
+* test clock at 1 GHz with 100 ps edges, rising at 0.25 ns + k ns
+* TEST_EN rises 0.6 ns after the lead of each step, between two TCLK edges,
+* and the reading ends at the 17th edge after it. FLAG is read 2.8 ns later,
+* 0.2 ns before TEST_EN falls, which leaves its buffer 1.8 ns past the 1.0 ns
+* that it takes to charge the 1 pF pin at slow_cold.
+vclk  clks 0 pulse(0 {vdd_aux} 0.25n 100p 100p 0.4n 1n)
 rclk  clks tclk 50
-ven   ens 0 pwl(0 0 1n 0 1.1n {vdd_aux} 37.5n {vdd_aux} 37.6n 0
-+               39n 0 39.1n {vdd_aux} 75.5n {vdd_aux} 75.6n 0
-+               77n 0 77.1n {vdd_aux} 113.5n {vdd_aux} 113.6n 0)
+ven   ens 0 pwl(0 0 {lead + 0.6n} 0 {lead + 0.7n} {vdd_aux}
++               {lead + 20.25n} {vdd_aux} {lead + 20.35n} 0
++               {second + lead + 0.6n} 0 {second + lead + 0.7n} {vdd_aux}
++               {second + lead + 20.25n} {vdd_aux} {second + lead + 20.35n} 0
++               {third + lead + 0.6n} 0 {third + lead + 0.7n} {vdd_aux}
++               {third + lead + 20.25n} {vdd_aux} {third + lead + 20.35n} 0)
 ren   ens test_en 50
 
 * quadrature mixers for the output fundamental
@@ -69,23 +93,32 @@ set wr_vecnames
 * whole circuit once an XSPICE device is present, which made this deck
 * take 27 s per simulated ns against 14 s for the compression bench.
 * xtrtol keeps the time-step control that every other bench runs with.
+* A reltol of 1e-3 in place of 1e-4 took a third of the CPU time but read
+* the gain 1.1 dB low at tt, and with TCLK at 1 GHz it stopped on a timestep
+* too small 13.7 ns in, so the deck keeps 1e-4.
 set xtrtol=7
 
-save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd)
+save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd) v(sel) v(cmp) v(gain_used)
 save v(xsup.vccs) v(xsup.vdds) v.xsup.vcc#branch v.xsup.vdd#branch
-tran 0.5p 114n 0 1p
+tran 0.5p 69n 0 1p
 let mpwr = -(v(xsup.vccs)*v.xsup.vcc#branch + v(xsup.vdds)*v.xsup.vdd#branch)
 let m_vdd = 1e30
-meas tran m_vdd avg v(vdd) from=0 to=114n
+let m_gain = 1e30
+meas tran m_vdd avg v(vdd) from=0 to=69n
+meas tran m_gain find v(gain_used) at=1n
+let half = m_vdd/2
 
-* output power over the 100 cycles before each FLAG read, supply power over
-* two 2 ns windows of each step that end 30.3 ns into it
+* Each reading starts at its step's lead. Output power is taken over the
+* 100 cycles before the FLAG read, supply power over the 2 ns windows, and
+* the comparator's settling from the rise of SEL to the 10th TCLK edge,
+* where the first high-tap sample is taken.
 let window = 100/60.5e9
 let swindow = 2n
-let reads = vector(3)
-let reads[0] = 37.3n
-let reads[1] = 75.3n
-let reads[2] = 113.3n
+let starts = vector(3)
+let starts[0] = 2n
+let starts[1] = 25n
+let starts[2] = 48n
+let reads = starts + 20.05n
 let sin_out = vector(3)
 let cos_out = vector(3)
 let flag1_v = vector(3)
@@ -93,13 +126,16 @@ let flag0_v = vector(3)
 let avail = vector(3)
 let supply_last = vector(3)
 let supply_prev = vector(3)
+let settle = vector(3)
 let k = 0
 while k lt 3
   let t2 = reads[k]
   let t1 = t2 - window
-  let s2 = k*38n + 30.3n
+  let s2 = starts[k] + 17n
   let s1 = s2 - swindow
   let s0 = s1 - swindow
+  let capture = starts[k] + 10.25n
+  let from_sel = starts[k] + 7n
   let m_s = 1e30
   let m_c = 1e30
   let m_f1 = 1e30
@@ -107,6 +143,8 @@ while k lt 3
   let m_a = 1e30
   let m_pl = 1e30
   let m_pp = 1e30
+  let m_sel = 1e30
+  let m_cmp = 1e30
   meas tran m_s avg v(msin) from=$&t1 to=$&t2
   meas tran m_c avg v(mcos) from=$&t1 to=$&t2
   meas tran m_f1 find v(flag1) at=$&t2
@@ -114,6 +152,21 @@ while k lt 3
   meas tran m_a find v(amp) at=$&t2
   meas tran m_pl avg mpwr from=$&s1 to=$&s2
   meas tran m_pp avg mpwr from=$&s0 to=$&s1
+  meas tran m_sel when v(sel)=$&half rise=1 from=$&from_sel to=$&capture
+  meas tran m_cmp find v(cmp) at=$&capture
+
+  * last moment the comparator sat on the other side of its final level
+  let final_high = m_cmp gt half
+  let apart = abs((v(cmp) gt half) - final_high)
+  let late = vecmax(time*apart*(time ge m_sel)*(time le capture))
+  if late lt m_sel
+    let late = m_sel
+  end
+  let settle[k] = capture - late
+  if m_sel gt 1e29
+    let settle[k] = 1e30
+  end
+
   let sin_out[k] = m_s
   let cos_out[k] = m_c
   let flag1_v[k] = m_f1
@@ -124,7 +177,8 @@ while k lt 3
   let k = k + 1
 end
 let logic_vdd = vector(3)*0 + m_vdd
+let gain_used = vector(3)*0 + m_gain
 setscale reads
-wrdata macro.txt sin_out cos_out flag1_v flag0_v avail supply_last supply_prev logic_vdd
+wrdata macro.txt sin_out cos_out flag1_v flag0_v avail supply_last supply_prev settle logic_vdd gain_used
 .endc
 .end

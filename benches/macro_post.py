@@ -11,13 +11,14 @@ from measure import compression, waveform, window
 from measure.errors import MeasureError
 
 CARRIER_HZ = 60.5e9
-SUPPLY_WINDOW_S = 2e-9       # 121 carrier cycles and one TCLK cycle
+SUPPLY_WINDOW_S = 2e-9       # 121 carrier cycles and two TCLK cycles
 SENTINEL   = 1e29
+NO_GAIN_DB = 999             # macro_drive.inc lists no gain for the corner
 OUTPUT_NX  = 10
 REF_NX     = 1
 
 COLUMNS = ("sin_out", "cos_out", "flag1_v", "flag0_v", "avail",
-           "supply_last", "supply_prev", "logic_vdd")
+           "supply_last", "supply_prev", "settle", "logic_vdd", "gain_used")
 
 run = os.environ["SIGNOFF_DIR"]
 data = waveform.read_wrdata(os.path.join(run, "macro.txt"), COLUMNS)
@@ -33,6 +34,12 @@ codes = [window.flag_code(f1, f0, vdd) for f1, f0, vdd
          in zip(data["flag1_v"], data["flag0_v"], data["logic_vdd"])]
 errors = sum(window.is_error(code, p) for code, p in zip(codes, pout))
 
+# lower steps against the output power they were set for
+gain_used = data["gain_used"][0]
+if not gain_used < NO_GAIN_DB:
+    raise MeasureError("macro_drive.inc lists no gain for this corner's temperature and VCC")
+offsets = window.drive_offsets(pout[:2], pavs[:2] + gain_used)
+
 # top step, thermal settling of the supply power
 tau = max(compression.thermal_tau(OUTPUT_NX), compression.thermal_tau(REF_NX))
 supply = data["supply_last"][2]
@@ -41,6 +48,10 @@ drift = compression.remaining_drift(data["supply_prev"][2], supply, SUPPLY_WINDO
 for step, (p, code) in enumerate(zip(pout, codes), start=1):
     print(f"step{step}_pout_dbm = {p:.4f}")
     print(f"step{step}_flag = {code}")
+for step, offset in enumerate(offsets, start=1):
+    print(f"step{step}_offset_db = {offset:.4f}")
+print(f"step_offset_db = {np.max(np.abs(offsets)):.4f}")
+print(f"settle_margin_ns = {1e9 * np.min(data['settle']):.4f}")
 print(f"gain_db = {pout[0] - pavs[0]:.4f}")
 print(f"window_errors = {errors}")
 print(f"supply_mw = {1e3 * supply:.4f}")

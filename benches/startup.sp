@@ -36,51 +36,46 @@ xtie  sel vdd 0 sg13g2_tielo
 xinv  selb sel vdd 0 sg13g2_inv_1
 xbuf  cmpbuf cmp vdd 0 sg13g2_buf_1
 
-* gate-source voltages of the bias generator
-bg1   g1 0 v = abs(v(iref))
-bg2   g2 0 v = abs(v(vdd) - v(xdut.xamp.xbias.pg))
-bg3   g3 0 v = abs(v(xdut.vb_out) - v(xdut.xamp.xbias.cro))
-bg4   g4 0 v = abs(v(xdut.vb_drv) - v(xdut.xamp.xbias.crd))
-bgm   gmax 0 v = max(max(v(g1), v(g2)), max(v(g3), v(g4)))
-
-.save v(gmax) @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
+* Every node is kept, so that the post script can judge the gate of each
+* sg13_lv device in the netlist, kit cells included.
+.save all
+.save @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
 .save @q.xdut.xamp.xout.xq1.qnpn13g2[ic] @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * supplies first, then IREF first
 tran 20n 40u 0 20n
+wrdata startup_nodes_supplies_first.txt all
 let drv = @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
 let out = @q.xdut.xamp.xout.xq1.qnpn13g2[ic] + @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
 let m_dn = 1e30
 let m_on = 1e30
 let m_df = 1e30
 let m_of = 1e30
-let m_g = 1e30
 meas tran m_dn find drv at=28u
 meas tran m_on find out at=28u
 meas tran m_df find drv at=40u
 meas tran m_of find out at=40u
-meas tran m_g max v(gmax) from=0 to=40u
 
 alterparam sup_start = 2u
 alterparam ref_start = 0
 reset
 tran 20n 40u 0 20n
+wrdata startup_nodes_iref_first.txt all
 let drv = @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
 let out = @q.xdut.xamp.xout.xq1.qnpn13g2[ic] + @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
 let m_dn = 1e30
 let m_on = 1e30
 let m_df = 1e30
 let m_of = 1e30
-let m_g = 1e30
 meas tran m_dn find drv at=28u
 meas tran m_on find out at=28u
 meas tran m_df find drv at=40u
 meas tran m_of find out at=40u
-meas tran m_g max v(gmax) from=0 to=40u
 
 * one row for each order
 let order = vector(2)
@@ -88,18 +83,15 @@ let drv_on = vector(2)
 let out_on = vector(2)
 let drv_off = vector(2)
 let out_off = vector(2)
-let vgs_max = vector(2)
 let drv_on[0] = tran1.m_dn
 let out_on[0] = tran1.m_on
 let drv_off[0] = tran1.m_df
 let out_off[0] = tran1.m_of
-let vgs_max[0] = tran1.m_g
 let drv_on[1] = tran2.m_dn
 let out_on[1] = tran2.m_on
 let drv_off[1] = tran2.m_df
 let out_off[1] = tran2.m_of
-let vgs_max[1] = tran2.m_g
 setscale order
-wrdata startup.txt drv_on out_on drv_off out_off vgs_max
+wrdata startup.txt drv_on out_on drv_off out_off
 .endc
 .end

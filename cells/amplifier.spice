@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * amplifier.spice  RF chain, bias generator and coils
 * ----------------------------------------------------------------------------
-* Coil wire lengths follow the floorplan: 50 um at the input and output
-* match, 40 um at the driver collector and interstage, 5 um for Le. Each
+* Coil wire lengths follow the floorplan: 45 um at the input and 50 um at
+* the output match, 40 um at the driver collector and interstage, 5 um for
+* Le. The coils were tuned with the drawn core extracted. Each
 * reference senses its bias line through vs_drv or vs_out, which the level
 * above joins to vb_drv or vb_out.
 .subckt amplifier rfin rfout vcc vdd gnd iref vb_drv vs_drv vb_out vs_out
@@ -12,14 +13,14 @@ xbias iref vb_drv vs_drv vb_out vs_out vdd gnd bias
 
 * driver stage
 xdrv  rfin db dbr dc dcf dd vcc vb_drv gnd driver
-xlin  db dbr coil l=5p wire=50                        $ 55 pH input shunt
-xld   dc dcf coil l=10p wire=40                       $ 50 pH driver collector shunt
+xlin  db dbr coil l=0 wire=45                        $ 45 pH input shunt, its wire alone
+xld   dc dcf coil l=0 wire=40                       $ 40 pH driver collector shunt, its wire alone
 xldm  dd gnd coil l=100p wire=20                      $ 120 pH damper coil
 
 * output stage
 xout  dc ob obr oc ocf oe ot oo om rfout vcc vb_out gnd output
 xlis  ob obr coil l=40p wire=40                       $ 80 pH interstage shunt
-xlc   oc ocf coil l=25p wire=20                       $ 45 pH collector shunt, resonates the devices' output capacitance
+xlc   oc ocf coil l=30p wire=20                       $ 50 pH collector shunt, resonates the devices' output capacitance
 xle   oe gnd coil l=3p wire=5                         $ 8 pH emitter degeneration, holds K above 1 near 43 GHz
 xlt   ot gnd coil l=105p wire=10                      $ 115 pH harmonic trap
 xlo   oc oo coil l=26p wire=44                        $ 70 pH series arm of the L-section

@@ -38,6 +38,19 @@ def _sweep(pin_dbm, values, what):
 # Compression point
 # ----------------------------------------------------------------------------
 
+def _crossing(pin, gain, target):
+    # first level at or past the target, interpolated from the level before
+    below = np.flatnonzero(gain[1:] <= target)
+    if below.size == 0:
+        raise CompressionError(
+            f"gain falls only {gain[0] - gain.min():.2f} dB over the sweep, "
+            f"{gain[0] - target:.2f} dB needed")
+    upper = int(below[0]) + 1
+    lower = upper - 1
+    fraction = (gain[lower] - target) / (gain[lower] - gain[upper])
+    return float(pin[lower] + fraction * (pin[upper] - pin[lower]))
+
+
 def p1db(pin_dbm, pout_dbm, linear_points=3, linear_spread_db=LINEAR_SPREAD_DB):
     """Output and input power where the gain is 1 dB under its small-signal value.
 
@@ -59,17 +72,48 @@ def p1db(pin_dbm, pout_dbm, linear_points=3, linear_spread_db=LINEAR_SPREAD_DB):
     small_signal = float(linear.mean())
     target = small_signal - COMPRESSION_DB
 
-    # first level past 1 dB
-    below = np.flatnonzero(gain[1:] <= target)
-    if below.size == 0:
-        raise CompressionError(
-            f"gain falls only {small_signal - gain.min():.2f} dB over the sweep")
-    upper = int(below[0]) + 1
-    lower = upper - 1
-
-    fraction = (gain[lower] - target) / (gain[lower] - gain[upper])
-    pin_at = float(pin[lower] + fraction * (pin[upper] - pin[lower]))
+    pin_at = _crossing(pin, gain, target)
     return CompressionPoint(pout_dbm=pin_at + target, pin_dbm=pin_at, gain_db=small_signal)
+
+
+def p1db_referred(pin_dbm, pout_dbm, gain_db):
+    """Compression point against a small-signal gain from an AC analysis.
+
+    The first level must still lie above the 1 dB line, so that the
+    crossing is bracketed by two levels of the sweep.
+    """
+    pin, pout = _sweep(pin_dbm, pout_dbm, "output power")
+    if pin.size < 2:
+        raise CompressionError("at least two drive levels are needed")
+    if not np.isfinite(gain_db):
+        raise CompressionError("small-signal gain is not finite")
+    gain = pout - pin
+    target = gain_db - COMPRESSION_DB
+    if gain[0] <= target:
+        raise CompressionError(
+            f"the lowest level ({pin[0]:.2f} dBm) is already {gain_db - gain[0]:.2f} dB "
+            "compressed, so the crossing is not bracketed")
+    pin_at = _crossing(pin, gain, target)
+    return CompressionPoint(pout_dbm=pin_at + target, pin_dbm=pin_at, gain_db=float(gain_db))
+
+
+def check_steps(pin_dbm, pin_at, span_db=2.0, step_db=1.0):
+    """Levels must cover pin_at +- span_db with no gap wider than step_db."""
+    pin, _ = _sweep(pin_dbm, pin_dbm, "levels")
+    if not np.isfinite(pin_at):
+        raise CompressionError("drive is not finite")
+    low, high = pin_at - span_db, pin_at + span_db
+    if pin[0] > low + DRIVE_TOLERANCE or pin[-1] < high - DRIVE_TOLERANCE:
+        raise CompressionError(
+            f"levels {pin[0]:.2f} to {pin[-1]:.2f} dBm do not cover "
+            f"{low:.2f} to {high:.2f} dBm around the compression point")
+    first = max(int(np.searchsorted(pin, low, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(pin, high, side="left")), pin.size - 1)
+    widest = float(np.diff(pin[first:last + 1]).max())
+    if widest > step_db + DRIVE_TOLERANCE:
+        raise CompressionError(
+            f"a {widest:.2f} dB step lies within {span_db:g} dB of the compression point, "
+            f"at most {step_db:g} dB allowed")
 
 
 def at_drive(pin_dbm, values, pin_at):
@@ -110,6 +154,25 @@ def remaining_drift(previous, last, spacing_s, tau_s):
         raise CompressionError("window values are not finite")
     ratio = np.exp(-spacing_s / tau_s)
     return float((last - previous) * ratio / (1.0 - ratio))
+
+
+def settled_value(first, middle, last, spacing_s, tau_max_s):
+    """End value of a single-pole settling seen in three equal windows.
+
+    The pole is taken from the windows themselves and held to at most
+    tau_max_s, so a slow or noisy trace is never carried further than the
+    slowest expected settling would carry it. Windows that do not move
+    monotonically are taken as settled.
+    """
+    if not (spacing_s > 0 and tau_max_s > 0):
+        raise CompressionError("window spacing and time constant must be positive")
+    if not (np.isfinite(first) and np.isfinite(middle) and np.isfinite(last)):
+        raise CompressionError("window values are not finite")
+    early, late = middle - first, last - middle
+    if early == 0 or late == 0 or np.sign(early) != np.sign(late):
+        return float(last)
+    ratio = min(late / early, float(np.exp(-spacing_s / tau_max_s)))
+    return float(last + late * ratio / (1.0 - ratio))
 
 
 def thermal_tau(nx):

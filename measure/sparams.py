@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # sparams.py  two-port figures from ngspice .sp results
 # ----------------------------------------------------------------------------
+from typing import NamedTuple
+
 import numpy as np
 import skrf
 
@@ -10,6 +12,12 @@ from measure.waveform import read_wrdata
 
 VECTORS        = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 EDGE_TOLERANCE = 1e-9     # relative, the print precision of wrdata
+
+
+class HarmonicLoad(NamedTuple):
+    carrier_ohm: float
+    second_ohm:  float
+    ratio:       float      # second harmonic over carrier
 
 
 # ----------------------------------------------------------------------------
@@ -81,3 +89,33 @@ def figures(network, band=(59e9, 62e9), stability=(1e9, 120e9)):
         "k_min":       worst.least(network.stability[in_range]),
         "delta_max":   worst.greatest(delta),
     }
+
+
+# ----------------------------------------------------------------------------
+# Impedance at the harmonics
+# ----------------------------------------------------------------------------
+
+def _at_frequency(frequency, values, target, what):
+    match = np.flatnonzero(np.abs(frequency - target) <= EDGE_TOLERANCE * target)
+    if match.size != 1:
+        raise SparamError(f"{what}: no single point at {target:g} Hz")
+    return complex(values[match[0]])
+
+
+def harmonic_load(path, name, carrier_hz):
+    """Impedance magnitude at the carrier and at twice it, from a 1 A AC probe.
+
+    The vector is the probed node's voltage, so it reads in ohms.
+    """
+    data = read_wrdata(path, [name], min_rows=2)
+    if "frequency" not in data:
+        raise SparamError(f"{path}: scale is not frequency")
+    if not np.iscomplexobj(data[name]):
+        raise SparamError(f"{path}: {name} is written as a real vector")
+    if not carrier_hz > 0:
+        raise SparamError(f"carrier {carrier_hz:g} Hz is not positive")
+    carrier = abs(_at_frequency(data["frequency"], data[name], carrier_hz, path))
+    second = abs(_at_frequency(data["frequency"], data[name], 2 * carrier_hz, path))
+    if not carrier > 0:
+        raise SparamError(f"{path}: impedance at the carrier is zero")
+    return HarmonicLoad(carrier_ohm=carrier, second_ohm=second, ratio=second / carrier)

@@ -10,6 +10,7 @@ from measure.errors import WaveformError
 
 MIN_POINTS_PER_CYCLE = 64
 TIME_TOLERANCE       = 1e-9     # relative, the print precision of wrdata
+GROUND               = ("0", "gnd")
 
 
 # ----------------------------------------------------------------------------
@@ -195,3 +196,123 @@ def power_dbm(peak_volts, ohms=50.0):
         raise WaveformError("amplitude must be finite and above zero")
     power = 10.0 * np.log10(amplitude**2 / (2.0 * ohms) / 1e-3)
     return float(power) if power.ndim == 0 else power
+
+
+# ----------------------------------------------------------------------------
+# Device terminals in a flattened netlist
+# ----------------------------------------------------------------------------
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise WaveformError("netlist starts with a continuation line")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return [line.lower().split() for line in lines]
+
+
+def subckt_devices(text, models, top=""):
+    """Every instance of the given subcircuit models, flattened as ngspice names it.
+
+    Returns (path, nets) pairs, nets being the instance's own nodes in order
+    and named as the simulator writes them (xdut.xamp.n, or n at the top).
+    ngspice takes gnd as node 0 at every level. Only X lines are followed,
+    since the kit's MOS devices are subcircuits.
+    """
+    models = {name.lower() for name in models}
+    definitions = {}
+    top_lines = []
+    current = None
+    for tokens in _logical_lines(text):
+        if tokens[0] == ".subckt":
+            if current is not None:
+                raise WaveformError(f"subcircuit {tokens[1]} opens inside {current[0]}")
+            current = (tokens[1], [t for t in tokens[2:] if "=" not in t], [])
+        elif tokens[0] == ".ends":
+            if current is None:
+                raise WaveformError(".ends without .subckt")
+            definitions[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(tokens)
+        else:
+            top_lines.append(tokens)
+    if current is not None:
+        raise WaveformError(f"subcircuit {current[0]} is not closed")
+
+    devices = []
+
+    def walk(lines, prefix, mapping, depth):
+        if depth > 32:
+            raise WaveformError("subcircuits nest deeper than 32 levels")
+        for tokens in lines:
+            if not tokens[0].startswith("x"):
+                continue
+            words = [t for t in tokens[1:] if "=" not in t]
+            if not words:
+                raise WaveformError(f"instance {tokens[0]} names no subcircuit")
+            cell, nodes = words[-1], words[:-1]
+            path = prefix + tokens[0]
+            nets = ["0" if n in GROUND else mapping.get(n, prefix + n) for n in nodes]
+            if cell in models:
+                devices.append((path, nets))
+            elif cell in definitions:
+                ports, body = definitions[cell]
+                if len(ports) != len(nets):
+                    raise WaveformError(
+                        f"{path} has {len(nets)} nodes, {cell} has {len(ports)} ports")
+                walk(body, path + ".", dict(zip(ports, nets)), depth + 1)
+
+    walk(top_lines, top, {}, 0)
+    return devices
+
+
+def terminal_stress(traces, devices, pairs=((1, 2), (1, 0))):
+    """Largest |v(a) - v(b)| of every device over the given terminal pairs.
+
+    traces maps net names to arrays of one length; node 0 reads zero. The
+    default pairs are gate-source and gate-drain of a d g s b device.
+    Returns (path, pair, volts) of the worst, and the largest value of each
+    device.
+    """
+    if not devices:
+        raise WaveformError("no devices to judge")
+    length = None
+    for name, values in traces.items():
+        if length is None:
+            length = np.shape(values)
+        elif np.shape(values) != length:
+            raise WaveformError(f"trace {name} differs in length")
+    if length is None:
+        raise WaveformError("no traces")
+
+    def trace(net):
+        if net == "0":
+            return np.zeros(length)
+        if net not in traces:
+            raise WaveformError(f"no trace of net {net}")
+        values = np.asarray(traces[net], dtype=float)
+        if not np.isfinite(values).all():
+            raise WaveformError(f"trace of net {net} is not finite")
+        return values
+
+    worst = None
+    each = {}
+    for path, nets in devices:
+        largest = -1.0
+        for a, b in pairs:
+            if max(a, b) >= len(nets):
+                raise WaveformError(f"{path} has no terminal {max(a, b) + 1}")
+            value = float(np.max(np.abs(trace(nets[a]) - trace(nets[b]))))
+            largest = max(largest, value)
+            if worst is None or value > worst[2]:
+                worst = (path, (a, b), value)
+        each[path] = largest
+    return worst, each

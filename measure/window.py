@@ -41,3 +41,23 @@ def accepted_codes(pout_dbm):
 
 def is_error(code, pout_dbm):
     return code == NO_RESULT or code not in accepted_codes(pout_dbm)
+
+
+def edge_error(low_dbm, high_dbm):
+    """Larger distance of the two window edges from where they belong, in dB."""
+    if not (np.isfinite(low_dbm) and np.isfinite(high_dbm)):
+        raise MeasureError("window edge is not finite")
+    if low_dbm >= high_dbm:
+        raise MeasureError(f"low edge at {low_dbm:.2f} dBm is not below the high edge at {high_dbm:.2f} dBm")
+    return float(max(abs(low_dbm - LOW_EDGE_DBM), abs(high_dbm - HIGH_EDGE_DBM)))
+
+
+def drive_offsets(pout_dbm, aim_dbm):
+    """Output power of each step less the power it was set for, in dB."""
+    pout_dbm = np.asarray(pout_dbm, dtype=float).ravel()
+    aim_dbm = np.asarray(aim_dbm, dtype=float).ravel()
+    if pout_dbm.size == 0 or pout_dbm.shape != aim_dbm.shape:
+        raise MeasureError("each step needs one output power and one aim")
+    if not (np.isfinite(pout_dbm).all() and np.isfinite(aim_dbm).all()):
+        raise MeasureError("output powers or aims are not finite")
+    return pout_dbm - aim_dbm

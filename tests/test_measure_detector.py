@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure.detector import (DetectorError, lookup, read_table, step_readings,
+from measure.detector import (DetectorError, edge_power, lookup, read_table, step_means, step_readings,
                               worst_error, write_table)
 from measure.errors import MeasureError
 
@@ -152,3 +152,80 @@ def test_step_readings_falling_ends_fail():
 
     with pytest.raises(DetectorError, match="do not rise"):
         step_readings(t, wave, wave, wave, [3e-9, 2e-9], 20 / FREQUENCY, FREQUENCY)
+
+
+# ----------------------------------------------------------------------------
+# Window edges
+# ----------------------------------------------------------------------------
+
+STEPS_DBM = np.arange(-5.0, 4.0)
+SLOPE_DB  = 17.1                      # dB of power for a decade of reading
+
+
+def power_law(pout_dbm):
+    return 113.8 * 10 ** ((pout_dbm + 5) / SLOPE_DB)
+
+
+def test_edge_between_steps_is_exact_for_a_power_law():
+    edge = edge_power(STEPS_DBM, power_law(STEPS_DBM), 150.0)
+
+    assert edge == pytest.approx(-5 + SLOPE_DB * np.log10(150.0 / 113.8), abs=1e-9)
+
+
+def test_edge_moves_up_with_a_doubled_tap():
+    low = edge_power(STEPS_DBM, power_law(STEPS_DBM), 120.0)
+    high = edge_power(STEPS_DBM, power_law(STEPS_DBM), 240.0)
+
+    assert high - low == pytest.approx(SLOPE_DB * np.log10(2), abs=1e-9)
+
+
+def test_edge_takes_a_tap_for_each_step():
+    taps = np.full(STEPS_DBM.shape, 150.0)
+    taps[6:] = 60.0                    # a tap that would put the edge under -8 dBm if read late
+
+    assert edge_power(STEPS_DBM, power_law(STEPS_DBM), taps) == pytest.approx(
+        -5 + SLOPE_DB * np.log10(150.0 / 113.8), abs=1e-9)
+
+
+def test_edge_below_the_steps_is_extrapolated():
+    # 1.5 dB under the first step, along the first pair
+    edge = edge_power(STEPS_DBM, power_law(STEPS_DBM), power_law(-6.5))
+
+    assert edge == pytest.approx(-6.5, abs=1e-9)
+
+
+def test_edge_above_the_steps_is_extrapolated():
+    assert edge_power(STEPS_DBM, power_law(STEPS_DBM), power_law(4.2)) == pytest.approx(4.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("tap_dbm", [-8.5, 6.5])
+def test_edge_out_of_reach_fails(tap_dbm):
+    with pytest.raises(DetectorError, match="outside the steps"):
+        edge_power(STEPS_DBM, power_law(STEPS_DBM), power_law(tap_dbm))
+
+
+@pytest.mark.parametrize("change", ["fold", "nan", "short", "negative", "falling_power", "one_step"])
+def test_edge_of_bad_input_fails(change):
+    pout, reading, tap = STEPS_DBM.copy(), power_law(STEPS_DBM), 150.0
+    if change == "fold":
+        reading[5] = reading[3]
+    elif change == "nan":
+        reading[2] = np.nan
+    elif change == "short":
+        reading = reading[:-1]
+    elif change == "negative":
+        tap = -150.0
+    elif change == "falling_power":
+        pout = pout[::-1]
+    elif change == "one_step":
+        pout, reading = pout[:1], reading[:1]
+
+    with pytest.raises(DetectorError):
+        edge_power(pout, reading, tap)
+
+
+def test_step_means_known_signal():
+    t = np.linspace(0, 4e-9, 4001)
+    values = np.where(t > 2e-9, 0.3, 0.1)
+
+    assert step_means(t, values, [2e-9, 4e-9], 0.5e-9) == pytest.approx([0.1, 0.3], abs=1e-3)

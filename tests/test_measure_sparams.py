@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.errors import MeasureError, SparamError
-from measure.sparams import figures, network, read_network
+from measure.sparams import figures, harmonic_load, network, read_network
 
 CASES = Path(__file__).parent / "cases"
 SWEEP = np.array([1e9, 30e9, 58e9, 59e9, 60.5e9, 62e9, 63e9, 120e9])
@@ -120,3 +120,47 @@ def test_transient_file_is_not_a_network():
 def test_garbled_sp_fails():
     with pytest.raises(MeasureError):
         read_network(CASES / "wrdata_text_cell.txt")
+
+
+# ----------------------------------------------------------------------------
+# Collector impedance at the second harmonic
+# ----------------------------------------------------------------------------
+
+def test_tank_load_at_carrier_and_harmonic():
+    # parallel 20 ohm tank: |Z| = 20 / |1 + j 20 (2 w0 C - 1 / (2 w0 L))| at 121 GHz
+    load = harmonic_load(CASES / "sparams_collector.txt", "zoc", 60.5e9)
+
+    assert load.carrier_ohm == pytest.approx(20.0, abs=1e-3)
+    assert load.second_ohm == pytest.approx(10.7048, abs=1e-3)
+    assert load.ratio == pytest.approx(0.53524, abs=1e-4)
+
+
+def test_ratio_takes_the_harmonic_over_the_carrier(tmp_path):
+    path = tmp_path / "rising.txt"
+    path.write_text(" frequency zoc zoc\n"
+                    " 6.05e10 4.0 3.0\n"
+                    " 9.075e10 1.0 0.0\n"
+                    " 1.21e11 0.0 10.0\n")
+    load = harmonic_load(path, "zoc", 60.5e9)
+
+    assert load.carrier_ohm == pytest.approx(5.0)
+    assert load.second_ohm == pytest.approx(10.0)
+    assert load.ratio == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (" frequency zoc zoc\n 6.05e10 4.0 3.0\n 9.075e10 1.0 0.0\n", "no single point at 1.21e"),
+    (" frequency zoc\n 6.05e10 4.0\n 1.21e11 1.0\n", "real vector"),
+    (" time zoc zoc\n 6.05e10 4.0 3.0\n 1.21e11 1.0 0.0\n", "not frequency"),
+    (" frequency zoc zoc\n 6.05e10 0.0 0.0\n 1.21e11 1.0 0.0\n", "zero"),
+])
+def test_bad_collector_file_fails(tmp_path, text, message):
+    path = tmp_path / "collector.txt"
+    path.write_text(text)
+    with pytest.raises(SparamError, match=message):
+        harmonic_load(path, "zoc", 60.5e9)
+
+
+def test_collector_file_without_probe_fails():
+    with pytest.raises(MeasureError):
+        harmonic_load(CASES / "wrdata_sp.txt", "zoc", 60.5e9)

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from measure.errors import WaveformError
-from measure.waveform import fundamental, power_dbm, read_wrdata, window_mean, window_peak
+from measure.waveform import (fundamental, power_dbm, read_wrdata, subckt_devices,
+                              terminal_stress, window_mean, window_peak)
 
 CASES     = Path(__file__).parent / "cases"
 FREQUENCY = 60.5e9
@@ -159,3 +160,79 @@ def test_power_dbm():
 
     with pytest.raises(WaveformError):
         power_dbm(0.0)
+
+
+# ----------------------------------------------------------------------------
+# Device terminals
+# ----------------------------------------------------------------------------
+
+NETLIST = """title line
+.subckt inner a b gnd
+xm1 a b n1 gnd sg13_lv_nmos w=1u
++ l=0.13u
+xm2 n1 b gnd gnd sg13_lv_pmos w=1u l=0.13u $ second device
+xr1 a n1 gnd rppd w=1u l=1u
+.ends inner
+.subckt outer p q vss
+x1 p q vss inner
+xm3 q p mid vss sg13_lv_nmos w=2u l=0.13u
+* xm9 q p q vss sg13_lv_nmos
+.ends
+xtop in out 0 outer
+XKIT out in gnd gnd SG13_LV_NMOS w=1u l=0.13u
+"""
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def test_devices_are_flattened_with_ngspice_names():
+    devices = dict(subckt_devices(NETLIST, MODELS))
+
+    assert devices == {
+        "xtop.x1.xm1": ["in", "out", "xtop.x1.n1", "0"],
+        "xtop.x1.xm2": ["xtop.x1.n1", "out", "0", "0"],
+        "xtop.xm3":    ["out", "in", "xtop.mid", "0"],
+        "xkit":        ["out", "in", "0", "0"],
+    }
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a x\nxm1 x x x x sg13_lv_nmos\n", "not closed"),
+    (".ends\n", "without .subckt"),
+    ("+ l=1u\n", "continuation"),
+    (".subckt a x\n.ends\nx1 p q a\n", "2 nodes, a has 1 ports"),
+])
+def test_broken_netlist_fails(text, message):
+    with pytest.raises(WaveformError, match=message):
+        subckt_devices(text, MODELS)
+
+
+def test_worst_terminal_pair_either_order():
+    devices = [("xa", ["d1", "g1", "s1", "0"]), ("xb", ["d2", "g2", "0", "0"])]
+    traces = {"d1": np.array([0.0, 1.2, 1.2]), "g1": np.array([0.0, 0.3, 1.0]),
+              "s1": np.array([0.0, 0.1, 0.2]), "d2": np.array([0.0, 0.0, 0.1]),
+              "g2": np.array([0.0, -0.95, 0.5])}
+
+    worst, each = terminal_stress(traces, devices)
+    assert worst == ("xb", (1, 2), pytest.approx(0.95))
+    assert each == {"xa": pytest.approx(0.9), "xb": pytest.approx(0.95)}
+
+    worst, _ = terminal_stress(traces, devices[::-1])
+    assert worst == ("xb", (1, 2), pytest.approx(0.95))
+
+    traces["d1"] = np.array([0.0, -1.2, 0.0])
+    worst, _ = terminal_stress(traces, devices)
+    assert worst == ("xa", (1, 0), pytest.approx(1.5))
+
+
+def test_terminal_stress_checks():
+    devices = [("xa", ["d", "g", "s", "0"])]
+    flat = np.zeros(3)
+
+    with pytest.raises(WaveformError, match="no trace of net s"):
+        terminal_stress({"d": flat, "g": flat}, devices)
+    with pytest.raises(WaveformError, match="differs in length"):
+        terminal_stress({"d": flat, "g": flat, "s": np.zeros(4)}, devices)
+    with pytest.raises(WaveformError, match="not finite"):
+        terminal_stress({"d": flat, "g": np.full(3, np.nan), "s": flat}, devices)
+    with pytest.raises(WaveformError, match="no devices"):
+        terminal_stress({"d": flat}, [])

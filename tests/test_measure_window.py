@@ -43,3 +43,32 @@ def test_edges_are_not_swapped():
     assert window.is_error(window.WITHIN, -8.0)
     assert window.is_error(window.WITHIN, 5.0)
     assert not window.is_error(window.BELOW, -8.0)
+
+
+@pytest.mark.parametrize("low, high, error", [(-3.5, 2.3, 1.5), (-5.3, 0.5, 1.5), (-6.0, 2.0, 1.0), (-5.0, 2.4, 0.4)])
+def test_edge_error_takes_the_worse_edge_either_side(low, high, error):
+    assert window.edge_error(low, high) == pytest.approx(error)
+
+
+def test_edge_error_of_swapped_edges_fails():
+    with pytest.raises(MeasureError):
+        window.edge_error(2.0, -5.0)
+
+
+@pytest.mark.parametrize("low, high", [(float("nan"), 2.0), (-5.0, float("inf"))])
+def test_edge_error_of_missing_edge_fails(low, high):
+    with pytest.raises(MeasureError):
+        window.edge_error(low, high)
+
+
+def test_drive_offsets_keep_sign_and_order():
+    offsets = window.drive_offsets([-10.2, -2.1], [-11.0, -1.5])
+
+    assert list(offsets) == pytest.approx([0.8, -0.6])
+    assert list(window.drive_offsets([-2.1, -10.2], [-1.5, -11.0])) == pytest.approx([-0.6, 0.8])
+
+
+@pytest.mark.parametrize("pout, aim", [([], []), ([-10.0], [-11.0, -1.5]), ([float("nan"), -1.0], [-11.0, -1.5])])
+def test_drive_offsets_of_bad_input_fail(pout, aim):
+    with pytest.raises(MeasureError):
+        window.drive_offsets(pout, aim)
