@@ -227,3 +227,39 @@ slow_hot, P1dB 5.7 dBm at tt and a Vce peak of 1.61 V at fast_cold and
 1.32 V, so P1dB at slow_hot and the Vce peak at fast_cold pull against each
 other through the feed by about 0.15 dB per 0.03 V. The compression bench
 of the whole run gives the figures that the rows judge.
+
+16. Thermal coupling of the output reference
+============================================
+
+The output reference xqro is drawn beside the output pair so that it
+shares their heating. The testbench ``benches/thermal_coupling.sp`` runs the
+RF chain (amplifier with its coils, 50 ohm source and load, supplies as in
+the fixture) with npn13G2_5t for xq1, xq2 and xqro in copies of the output
+and bias cells. The silicon between them is modelled as a mutual thermal
+resistance of 1/(2 pi k r), with k = 148 W/(m K) and the emitter spacings
+drawn in the core cell (24.7 um to xq1 and 48.0 um to xq2). This gives
+43.6 and 22.4 K/W, against 1430 K/W of each output device's own Rth, so
+xqro warms by 0.5 to 0.75 K more at idle. Each corner was run without and
+with the coupling, at idle and at a drive held 20 ns near the P1dB (about
+1 dB of compression), on the schematic cells. The table below gives the
+output stage's DC current and the output power (``doc/thermal_coupling.txt``).
+
+=========  ======  ========  =========  =========  ==========
+Corner     Drive   Coupling  Idle       At drive   Pout
+           (dBm)             (mA)       (mA)       (dBm)
+=========  ======  ========  =========  =========  ==========
+tt         -11     off       19.24      22.62      5.68
+tt         -11     on        19.10      22.53      5.68
+slow_hot   -9      off       17.31      18.87      2.84
+slow_hot   -9      on        17.24      18.81      2.84
+fast_cold  -14     off       22.12      26.97      7.42
+fast_cold  -14     on        21.84      26.85      7.41
+=========  ======  ========  =========  =========  ==========
+
+The coupling lowers the idle current by 0.4 % at slow_hot and 1.3 % at
+fast_cold and moves the output power by 0.01 dB at most. The class-AB
+spread (fast_cold over slow_hot) narrows from 1.28 to 1.27 at idle and
+stays at 1.43 at the drive. The coupling neither bounds nor worsens the
+spread, so the placement of the reference cannot stand in for a larger
+ballast. Heating between xq1 and xq2, heat from the driver and the feed
+resistor, and the fall of k with temperature were not modelled.

@@ -66,9 +66,10 @@ The table lists every case with its fix and its covering run.
      - One reference beside the output HBT also biased the driver, whose
        current would fall 12 to 23 % when the output heats.
      - serious
-     - Separate references and helper loops for the two stages; the coupled
-       thermal case waits for the layout and npn13G2_5t.
-     - compression (p1db, pae); coupled run pending with the layout
+     - Separate references and helper loops for the two stages. With the
+       drawn spacing and npn13G2_5t the coupling moves the output stage's
+       current by 1.3 % at most (design note 16).
+     - compression (p1db, pae); benches/thermal_coupling.sp, outside CI
    * - DR7
      - The CPU time of the benches was undercounted by half.
      - minor
