@@ -42,8 +42,9 @@ bvce  mvce 0 v = v(xdut.xamp.oc) - v(xdut.xamp.oe)
 bdet  mdet 0 v = v(det_p) - v(det_n)
 
 .save v(rfout) v(msin) v(mcos) v(mpin) v(mvce) v(mdet) v(xsup.vccs) v.xsup.vcc#branch
-.save @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
-.save @q.xdut.xamp.xout.xq1.qnpn13g2[ic] @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
+* Each stage's DC current is read in its collector coil, because the
+* devices are renamed once a drawn stage is extracted.
+.save i(l.xdut.xamp.xld.l1) i(l.xdut.xamp.xlc.l1)
 
 .control
 set num_threads=1
@@ -244,41 +245,20 @@ end
 * ----------------------------------------------------------------------------
 * Stage currents
 * ----------------------------------------------------------------------------
-let wt = 2*pi*60.5e9*time
-let idrv = @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
-let iout = @q.xdut.xamp.xout.xq1.qnpn13g2[ic] + @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
-let idrv_sin = idrv*sin(wt)
-let idrv_cos = idrv*cos(wt)
-let iout_sin = iout*sin(wt)
-let iout_cos = iout*cos(wt)
-let drv_dc  = vector(32)*0
-let drv_sin = vector(32)*0
-let drv_cos = vector(32)*0
-let out_dc  = vector(32)*0
-let out_sin = vector(32)*0
-let out_cos = vector(32)*0
+let idrv = -i(l.xdut.xamp.xld.l1)
+let iout = -i(l.xdut.xamp.xlc.l1)
+let drv_dc = vector(32)*0
+let out_dc = vector(32)*0
 let k = 0
 while k lt n
   let t2 = t_end[k]
   let t1 = t2 - window[k]
   let m_a = 1e30
-  let m_b = 1e30
-  let m_c = 1e30
   let m_d = 1e30
-  let m_e = 1e30
-  let m_f = 1e30
   meas tran m_a avg idrv from=$&t1 to=$&t2
-  meas tran m_b avg idrv_sin from=$&t1 to=$&t2
-  meas tran m_c avg idrv_cos from=$&t1 to=$&t2
   meas tran m_d avg iout from=$&t1 to=$&t2
-  meas tran m_e avg iout_sin from=$&t1 to=$&t2
-  meas tran m_f avg iout_cos from=$&t1 to=$&t2
   let drv_dc[k] = m_a
-  let drv_sin[k] = m_b
-  let drv_cos[k] = m_c
   let out_dc[k] = m_d
-  let out_sin[k] = m_e
-  let out_cos[k] = m_f
   let k = k + 1
 end
 
@@ -290,6 +270,6 @@ let gain_ref = vector(32)*0 + gain_ac
 let det_spacing = vector(32)*0 + det_window
 let step = vector(32)
 setscale step
-wrdata compression.txt kind pin_dbm t_end window sin_last cos_last sin_prev cos_prev pin_last icc_last icc_prev vce_last det_last det_prev det_first drv_dc drv_sin drv_cos out_dc out_sin out_cos vcc_volts gain_ref det_spacing
+wrdata compression.txt kind pin_dbm t_end window sin_last cos_last sin_prev cos_prev pin_last icc_last icc_prev vce_last det_last det_prev det_first drv_dc out_dc vcc_volts gain_ref det_spacing
 .endc
 .end

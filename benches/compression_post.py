@@ -22,11 +22,10 @@ SMALL, DETECTOR, SCAN, SETTLED = 0, 1, 2, 3
 
 COLUMNS = ("kind", "pin_dbm", "t_end", "window", "sin_last", "cos_last", "sin_prev",
            "cos_prev", "pin_last", "icc_last", "icc_prev", "vce_last", "det_last",
-           "det_prev", "det_first", "drv_dc", "drv_sin", "drv_cos", "out_dc", "out_sin",
-           "out_cos", "vcc_volts", "gain_ref", "det_spacing")
+           "det_prev", "det_first", "drv_dc", "out_dc", "vcc_volts", "gain_ref",
+           "det_spacing")
 LAST = ("pin_dbm", "t_end", "window", "sin_last", "cos_last", "pin_last", "icc_last",
-        "vce_last", "det_last", "drv_dc", "drv_sin", "drv_cos", "out_dc", "out_sin",
-        "out_cos", "vcc_volts", "gain_ref", "det_spacing")
+        "vce_last", "det_last", "drv_dc", "out_dc", "vcc_volts", "gain_ref", "det_spacing")
 PREVIOUS = ("sin_prev", "cos_prev", "icc_prev", "det_prev", "det_first")
 
 run = os.environ["SIGNOFF_DIR"]
@@ -91,11 +90,9 @@ vce = at_p1db(data["vce_last"])
 pae_p1db = at_p1db(pae)
 icc_p1db = at_p1db(data["icc_last"])
 
-# stage currents, DC and the peak of the fundamental
+# stage DC currents
 driver_dc = at_p1db(data["drv_dc"])
-driver_ac = at_p1db(2 * np.hypot(data["drv_sin"], data["drv_cos"]))
 output_dc = at_p1db(data["out_dc"])
-output_ac = at_p1db(2 * np.hypot(data["out_sin"], data["out_cos"]))
 
 # ----------------------------------------------------------------------------
 # Thermal settling at the two levels around P1dB
@@ -143,9 +140,7 @@ print(f"vce_peak_v = {vce:.4f}")
 print(f"pae_pct = {pae_p1db:.4f}")
 print(f"icc_p1db_ma = {1e3 * icc_p1db:.4f}")
 print(f"driver_dc_ma = {1e3 * driver_dc:.4f}")
-print(f"driver_fundamental_peak_ma = {1e3 * driver_ac:.4f}")
 print(f"output_dc_ma = {1e3 * output_dc:.4f}")
-print(f"output_fundamental_peak_ma = {1e3 * output_ac:.4f}")
 print(f"pout_drift_db = {abs(pout_drift):.5f}")
 print(f"icc_drift_pct = {abs(icc_drift):.5f}")
 print(f"detector_levels = {held.size}")

@@ -38,9 +38,9 @@ xbuf  cmpbuf cmp vdd 0 sg13g2_buf_1
 
 * Every node is kept, so that the post script can judge the gate of each
 * sg13_lv device in the netlist, kit cells included.
+* Stage currents are read in the collector coils, because the devices are
+* renamed once a drawn stage is extracted.
 .save all
-.save @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
-.save @q.xdut.xamp.xout.xq1.qnpn13g2[ic] @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
 
 .control
 set num_threads=1
@@ -50,8 +50,8 @@ set wr_vecnames
 * supplies first, then IREF first
 tran 20n 40u 0 20n
 wrdata startup_nodes_supplies_first.txt all
-let drv = @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
-let out = @q.xdut.xamp.xout.xq1.qnpn13g2[ic] + @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
+let drv = -i(l.xdut.xamp.xld.l1)
+let out = -i(l.xdut.xamp.xlc.l1)
 let m_dn = 1e30
 let m_on = 1e30
 let m_df = 1e30
@@ -66,8 +66,8 @@ alterparam ref_start = 0
 reset
 tran 20n 40u 0 20n
 wrdata startup_nodes_iref_first.txt all
-let drv = @q.xdut.xamp.xdrv.xq1.qnpn13g2[ic] + @q.xdut.xamp.xdrv.xq2.qnpn13g2[ic]
-let out = @q.xdut.xamp.xout.xq1.qnpn13g2[ic] + @q.xdut.xamp.xout.xq2.qnpn13g2[ic]
+let drv = -i(l.xdut.xamp.xld.l1)
+let out = -i(l.xdut.xamp.xlc.l1)
 let m_dn = 1e30
 let m_on = 1e30
 let m_df = 1e30

@@ -22,7 +22,7 @@ xout  dc ob obr oc ocf oe ot oo om rfout vcc vb_out gnd output
 xlis  ob obr coil l=40p wire=40                       $ 80 pH interstage shunt
 xlc   oc ocf coil l=30p wire=20                       $ 50 pH collector shunt, resonates the devices' output capacitance
 xle   oe gnd coil l=3p wire=5                         $ 8 pH emitter degeneration, holds K above 1 near 43 GHz
-xlt   ot gnd coil l=105p wire=10                      $ 115 pH harmonic trap
+xlt   ot gnd coil l=68.6p wire=10                    $ 79 pH harmonic trap
 xlo   oc oo coil l=26p wire=44                        $ 70 pH series arm of the L-section
 xlm   oo om coil l=0 wire=6                           $ 6 pH rest of the match wire
 

@@ -27,7 +27,7 @@ xcf   cf cfs cap_cmim w=58u l=58u                     $ 5 pF feed decoupling
 xrcf  cfs gnd gnd rppd w=92u l=0.5u                   $ 2.2 ohm series damping of the decoupling
 
 * second harmonic trap, series resonant at 121 GHz with the trap coil
-xct   c t cap_cmim w=3.11u l=3.11u                    $ 15 fF, small so that it loads the fundamental little
+xct   c t cap_cmim w=3.78u l=3.78u                    $ 22 fF, small so that it loads the fundamental little
 
 * output L-section, 50 ohm down to about 19 ohm at the collector
 xco   o gnd cap_cmim w=5.11u l=5.11u                  $ 40 fF shunt arm

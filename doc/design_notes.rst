@@ -197,7 +197,10 @@ compression bench.
   power to the load, because the coil's reactive current flowed through
   2.2 ohm. A direct 2 pF MIM at each cold end, with the damped branch in
   parallel, raised it to 74 %, and a trap of 15 fF with 115 pH in place of
-  50 fF with 30 pH to 78 % (1.1 dB). Output-stage gain at slow_hot rose by
+  50 fF with 30 pH to 78 % (1.1 dB). With the core extracted the 15 fF trap
+  let the collector impedance at 121 GHz exceed that at 60.5 GHz at the
+  slow corners (ratio 1.04 and 1.06), so the trap is 22 fF with 79 pH
+  (ratio 0.55 to 0.80). Output-stage gain at slow_hot rose by
   about 3.5 dB.
 - Stability. The higher-gain output stage showed S22 above 0 dB near
   43 GHz at fast_cold (K 0.28). Le of 8 pH in place of 5 pH and no direct

@@ -199,7 +199,7 @@ The table lists every case with its fix and its covering run.
      - The 48 fF trap with 30 pH resonated near 133 GHz and nothing printed
        the collector impedance at the second harmonic.
      - minor
-     - A 15 fF trap with 115 pH resonates at 121 GHz, and a project row
+     - A 22 fF trap with 79 pH resonates at 121 GHz, and a project row
        holds the collector impedance at 121 GHz at or below that at
        60.5 GHz.
      - sparams (project row on the impedance ratio)

@@ -54,7 +54,7 @@ SIZES = {
         "xcfd":  dict(w=36,   l=36),
         "xcf":   dict(w=58,   l=58),
         "xrcf":  dict(w=92,   l=0.5),
-        "xct":   dict(w=3.11, l=3.11),
+        "xct":   dict(w=3.78, l=3.78),
         "xco":   dict(w=5.11, l=5.11),
         "xcb":   dict(w=10.6, l=10.6),
     },
