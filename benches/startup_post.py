@@ -11,8 +11,8 @@ sys.path.insert(0, os.getcwd())
 from measure import waveform, worst
 from measure.errors import MeasureError
 
-DRIVER_MA = 9.6                     # design idle currents
-OUTPUT_MA = 14.0
+DRIVER_MA = 7.2                     # design idle currents, reference current times emitters
+OUTPUT_MA = 18.0
 SENTINEL  = 1e29
 MODELS    = ("sg13_lv_nmos", "sg13_lv_pmos")
 ORDERS    = ("supplies_first", "iref_first")
