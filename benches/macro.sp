@@ -18,10 +18,10 @@ caepa60 whole macro with the test logic acting
 * at slow_hot, and the step from -11 to -1.5 dBm crosses the low tap at
 * 55 % of its change, 2.8 ns in. The supply power is read 19 ns into the top
 * step. Read 30 ns into a 38 ns step it was still to drift by 0.006 % at
-* tt, which the thermal time constant of 5.5 ns raises to about 0.05 %.
+* tt, and 19 ns in by 0.09 %, against the row's 0.5 %.
 *
 * The supply power is averaged over two windows of 2 ns, 121 carrier cycles
-* and two TCLK cycles each, that end at the 17th TCLK edge of the reading.
+* and two TCLK cycles each, that end 0.25 ns before the 17th TCLK edge.
 * In them the test logic only counts: SEL last moved at the 8th TCLK edge
 * and FLAG moves at the 17th, whose 1 pF loads would otherwise draw their
 * charge from VDD in one window and not the other.

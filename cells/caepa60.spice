@@ -13,7 +13,7 @@
 *   DET_P       output     VDD     detector reading V(DET_P) - V(DET_N)
 *   DET_N       output     VDD     undriven detector twin, foot of the threshold string
 *   TEST_EN     input      VDD     high runs the window test, low holds the logic in reset
-*   TCLK        input      VDD     test clock, 500 MHz at most
+*   TCLK        input      VDD     test clock, 1 GHz at most
 *   FLAG[1:0]   output     VDD     00 no result, 01 below, 10 within, 11 above
 *
 * TEST_EN, TCLK and FLAG belong to the test logic (rtl/caepa60_test.sv),

@@ -266,3 +266,72 @@ stays at 1.43 at the drive. The coupling neither bounds nor worsens the
 spread, so the placement of the reference cannot stand in for a larger
 ballast. Heating between xq1 and xq2, heat from the driver and the feed
 resistor, and the fall of k with temperature were not modelled.
+
+17. Window edges that followed the supply
+=========================================
+
+Each threshold tap was a fixed fraction of VDD - DET_N, and DET_N itself
+follows VDD, so at tt the low edge moved from -5.6 to -4.1 dBm and the high
+edge from +1.5 to +2.9 dBm between VDD of 1.08 and 1.32 V. The string now
+hangs from DET_N and carries 20 uA from a current-mode bandgap in the
+threshold cell: two PMOS sources feed Vbe/R1 plus VT ln 8/R0 into two
+branches, an NMOS-input amplifier holds the branches equal, and a third
+source copies the sum into the string. Every resistor is rppd of 1 um
+width, so each tap is a ratio of resistors times a sum of near zero
+tempco. In operating points of the string alone at tt, the low tap stays
+within 0.8 % from -40 to 105 C and within 0.8 % from 1.08 to 1.32 V.
+
+The amplifier's inputs sit at a Vbe, 0.78 V at slow_cold, and at 1.08 V
+the current sources need their gates near 0.5 V, so the input pair is
+narrow and long. With both HBTs off, both inputs see R1 alone and the loop
+holds a dead state. A first start-up sensed the input with an NMOS gate,
+which let go at 0.37 V, below the conduction of the HBTs, and after a VDD
+ramp of 20 us the reference stayed dead at tt, slow_cold and fast_cold. An
+HBT copy of the core's diode now holds the start-up on until the core
+conducts. The comparator bench ramps VDD from zero over 20 us and prints
+the low tap over its DC value (startup_ratio).
+
+The first sizing spread the taps by 3 % (sigma of 20 operating points
+with mismatch at tt), and one of four detector samples put the low edge at
+-5.9 dBm. A four times larger input pair and mirror, longer current
+sources and eight separate HBTs for the eight-fold device bring it to
+1.8 %.
+
+The slow corners read low, so each tap sits about 0.2 dB under the typical
+reading of its edge, which centres the edges over the corners. The
+remaining travel with VDD, 0.35 dB for the low edge at tt, comes from the
+detector itself: its sinks follow VDD while the string's 20 uA no longer
+does, so the twin's share of its sink changes with VDD.
+
+18. Simulation time of the detector and macro benches
+=====================================================
+
+One whole run must stay under 200 CPU minutes. Each lever below was run
+once at tt against the setting it replaces, on a machine loaded by other
+runs, so the CPU figures are high and the solver points are the fairer
+measure.
+
+The detector bench now covers only the judged -5 to +3 dBm (nine steps,
+76 ns) with a 1.5 ps step and a reltol of 1e-3. It took 102 s against 220 s
+for a 0.75 ps step and reltol 1e-4 over the same steps, and its readings
+moved 1.2 % (about 0.05 dB), which the typical table made with the same
+settings takes out.
+
+The macro bench runs TCLK at 1 GHz, so one reading of 17 cycles fits a
+step of 23 ns, and the deck simulates 69 ns in place of 114 ns. It took
+1288 s of CPU at tt on the schematic against 1979 s, with the same step
+outputs, codes and gain, and a supply power 0.3 % lower. A reltol of 1e-3
+read the gain 1.1 dB low and, at 1 GHz, stopped on a time step too small,
+so the deck keeps 1e-4. With the drawn core extracted, a macro run at
+slow_cold took 1977 s. The comparator settles 0.39 ns or more before the
+first counted sample of the high tap at each step (tap_settle). The test
+logic's flow must close timing at 1 GHz.
+
+The compression bench finds the compression point with a short scan in one
+transient and holds only the levels around it, 42 ns in place of 75 ns. A
+reltol of 1e-3 moved P1dB by up to 0.3 dB from one step size to the next,
+so the deck keeps 1e-4 with the trapezoidal rule at 0.5 ps; gear at 1 ps
+read the small-signal gain 0.39 dB low. At tt, on an earlier state of the
+RF chain, a run at a quarter of the
+step (0.125 ps) read P1dB 0.14 dB higher than the chosen step, so the
+chosen step reads P1dB on the safe side by that amount.

@@ -48,7 +48,7 @@ supply and -40 to 105 C.
 | DET_P | output | VDD | detector output, the reading is V(DET_P) - V(DET_N); load at least 100 kohm, at most 1 pF |
 | DET_N | output | VDD | undriven detector twin, foot of the threshold string |
 | TEST_EN | input | VDD | high runs the window test, low holds the test logic in reset |
-| TCLK | input | VDD | test clock, 500 MHz at most |
+| TCLK | input | VDD | test clock, 1 GHz at most |
 | FLAG[1:0] | output | VDD | 00 no result, 01 below, 10 within, 11 above the window of -5 to +2 dBm |
 
 ## 3. Results
