@@ -114,15 +114,26 @@ logic flow and the drawn core are not built yet and stand there too.
 Two commands cover the daily work. The first simulates the whole macro at
 the typical corner, test logic included, and prints its figures. The
 second runs every test: the measurement code's unit tests, the test logic
-bench and `signoff run` on each configuration in `signoff/`, then prints
-the open items.
+bench, the layout script and `signoff run` on each configuration in
+`signoff/`, then prints the open items.
 
 ```
 make sim
 make test
 ```
 
-`.ci/run` installs the Python packages and runs `make test`.
+The other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make bench B=compression C=slow_hot` | one bench at one corner (any bench of `signoff/caepa60.toml`) |
+| `make layout` | draws the driver, output stage and bias generator into `build/layout/` |
+| `make layout-pictures` | the same, and the pictures `doc/layout_*.png` |
+| `make detector-table` | remakes `benches/detector_table.csv` at typical |
+| `make crossings` | sparams, compression and detector benches at the crossed corners of `benches/crossings.toml`, into `doc/crossings.txt` |
+
+`.ci/run` installs the Python packages, checks the tools and runs
+`make test`.
 
 ## 5. Tools
 
@@ -130,23 +141,27 @@ make test
 |---|---|
 | ngspice 45 with d_cosim (ivlng) | every bench |
 | Icarus Verilog 13 | test logic bench and co-simulation |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models and standard cells |
-| Python 3.11 with numpy and scikit-rf | measurement code (`measure/`) and its tests |
+| KLayout 0.30 Python module (`$PYTHON_EXE`) | the layout script `layout/draw_core.py` with the kit's PCells |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, PCells and standard cells |
+| Python 3.11 with numpy, scipy and scikit-rf | measurement code (`measure/`) and its tests |
 | signoff | the project's sign-off; only its last line `SIGNOFF PASS` means signed off |
 
 `signoff` judges every row of the specification at the corners tt,
-slow_hot, slow_cold and fast_cold. A row not met yet, and every part of
-the specification not built yet, stands in `signoff/pending` with its
-reason; `make test` prints that list.
+slow_hot, slow_cold and fast_cold in `signoff/caepa60.toml`, and each drawn
+cell in a configuration of its own (`signoff/driver.toml`,
+`signoff/output.toml`, `signoff/bias.toml`) with DRC, LVS and one block row.
+A row not met yet, and every part of the specification not built yet,
+stands in `signoff/pending` with its reason; `make test` prints that list.
 
 ## 6. Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: driver, output, bias, detector, comparator, threshold, coil, the RF chain (amplifier) and the top level (caepa60) |
-| `benches/` | ngspice decks and their post scripts |
+| `layout/` | the klayout.db script that draws the core |
+| `benches/` | ngspice decks, their post scripts, the crossed corners and the thermal coupling deck |
 | `measure/` | reductions used by the post scripts: S-parameters, compression, efficiency, settling, detector table, window codes |
 | `rtl/` | test logic in SystemVerilog and its self-checking bench |
-| `signoff/` | sign-off configuration, locked limits and the open items |
+| `signoff/` | sign-off configurations, locked limits and the open items |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, results generator, layout pictures and design-run records |
