@@ -7,7 +7,7 @@ PYTHON   := python3
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff pending sim bench layout layout-pictures crossings crossings-% detector-table clean
+.PHONY: all test pytest signoff pending sim bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv clean
 
 all: rtl-cosim
 
@@ -23,7 +23,7 @@ test: pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl-cosim layout
+signoff: rtl-cosim layout build/detector_table.csv
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -79,6 +79,10 @@ crossings-%:
 
 detector-table:
 	$(PYTHON) benches/detector_table.py
+
+# the table that signoff's rebuilt check compares with the committed one
+build/detector_table.csv: rtl-cosim layout
+	$(PYTHON) benches/detector_table.py $@
 
 clean:
 	rm -rf build

@@ -12,14 +12,14 @@ sys.path.insert(0, os.getcwd())
 from measure import detector
 from measure.errors import MeasureError
 
-TABLE    = "benches/detector_table.csv"
+TABLE    = sys.argv[1] if len(sys.argv) > 1 else "benches/detector_table.csv"
 SIMULATE = ["signoff", "sim", "signoff/caepa60.toml", "detector", "--corner", "tt", "--samples", "0"]
 RUNS     = "build/signoff/*/spec/detector/tt/detector_table.csv"
 
 # detector_post.py writes the table of its own run before it reads the
 # committed one, so a stale table is remade even when the post fails on it.
-# The copy must come from this run, and signoff compares it byte for byte
-# with the table that a whole run makes.
+# The copy must come from this run. make test writes it under build/ first,
+# and signoff compares that copy byte for byte with the committed table.
 start = time.time()
 result = subprocess.run(SIMULATE)
 fresh = [path for path in Path().glob(RUNS) if path.stat().st_mtime >= start]
@@ -28,5 +28,6 @@ if len(fresh) != 1:
                        f"and left {len(fresh)} fresh tables under {RUNS}")
 
 detector.read_table(fresh[0])
+Path(TABLE).parent.mkdir(parents=True, exist_ok=True)
 shutil.copyfile(fresh[0], TABLE)
 print(f"{TABLE}: copied from {fresh[0]}")

@@ -215,8 +215,10 @@ The table lists every case with its fix and its covering run.
        input match carried no wire-load estimates.
      - minor
      - The driver, output stage and bias generator are drawn and simulated
-       from their extracted netlists; the wires from the core's ports to
-       the coils keep their estimates in the RF chain.
+       from their extracted netlists, the wires from the core's ports to
+       the coils keep their estimates in the RF chain, and the detector and
+       threshold string carry estimates on their longer nets. The
+       comparator has none yet and stands in signoff/pending.
      - every bench of the models configuration
    * - DR24
      - One whole run summed about 590 CPU minutes, about 5 hours on a
