@@ -335,3 +335,31 @@ read the small-signal gain 0.39 dB low. At tt, on an earlier state of the
 RF chain, a run at a quarter of the
 step (0.125 ps) read P1dB 0.14 dB higher than the chosen step, so the
 chosen step reads P1dB on the safe side by that amount.
+
+19. Crossed corners
+===================
+
+The crossed corners of ``benches/crossings.toml`` run tt at 1.08 and 1.32 V
+on both supplies, ff transistors at 1.08 V and 105 C, ss transistors at
+1.32 V and -40 C, and ss and ff transistors with the passives and HBTs at
+the opposite corner. ``doc/crossings.txt`` holds the output of
+``make crossings`` with the core extracted. The table below gives the
+figures read from it.
+
+==================  =========  ========  =====  ==========  ===========
+Corner              Gain (dB)  S11 (dB)  K      Det. error  Edge error
+                                                (dB)        (dB)
+==================  =========  ========  =====  ==========  ===========
+tt_low              16.76      -17.2     2.46   0.18        0.01
+tt_high             17.37      -18.0     2.42   0.11        0.35
+ff_hot_low          17.70      -12.3     2.25   0.26        0.42
+ss_cold_high        16.41      -18.6     2.45   0.31        0.09
+ss_passives_fast    19.37      -12.8     2.14   0.10        0.31
+ff_passives_slow    14.77      -19.0     2.82   0.12        0.07
+==================  =========  ========  =====  ==========  ===========
+
+Every specification row held at these corners. The compression bench ran
+at tt_low only, where P1dB is 5.41 dBm with a PAE of 10.1 %, and 6.87 dBm
+with a Vce peak of 1.44 V with VCC at 1.32 V; the stretch P1dB of 6 dBm is
+not reached at 1.08 V. The compression runs at the other five corners were
+stopped for time and stand in ``signoff/pending``.
