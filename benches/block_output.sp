@@ -2,22 +2,32 @@ caepa60 output block, short compression sweep with the drawn output stage
 * ----------------------------------------------------------------------------
 * block_output.sp  P1dB of the RF chain with the drawn output stage
 * ----------------------------------------------------------------------------
-* The output stage is the extracted layout; the driver, the bias generator
-* and the coils are their schematics. The sweep starts where the AC gain
+* The output stage is the extracted layout, and so are its neighbours, the
+* driver and the bias generator, because the coils are tuned for the
+* extracted core: with the schematic driver the same sweep read 0.7 dB lower
+* at slow_hot. The coils and the detector are schematics. The sweep starts where the AC gain
 * would give -6 dBm out and climbs in 1 dB steps until the gain has fallen
 * 1 dB under the AC gain. Each level is held 1 ns, so the devices'
 * self-heating does not settle: the figure is that of a fast sweep, and the
 * settled P1dB is the whole macro's compression row. At tt, holds of 0.5, 2
 * and 5 ns gave the same P1dB within 0.01 dB.
 .include cells/coil.spice
-.include cells/driver.spice
-.include cells/bias.spice
+.include cells/detector.spice
 .include cells/amplifier.spice
 .include benches/fixture.inc
+
+* Trapezoidal steps of at most 0.5 ps, as in the compression bench: gear
+* at 1 ps read the small-signal gain about 0.4 dB low and P1dB with it.
+.options method=trap
 
 xamp  rfin rfout vcc vdd 0 iref vb_drv vb_drv vb_out vb_out amplifier
 xsup  vcc vdd iref 0 supplies
 rload rfout 0 50
+
+* the detector tap loads RFOUT as in the macro
+xdet  rfout det_p det_n vdd 0 detector
+rdp   det_p 0 100k
+rdn   det_n 0 100k
 
 * drive, available power in dBm set by the sweep, each change smoothed
 * over 0.1 ns
@@ -51,7 +61,7 @@ set pin_text = "$&pin_set"
 alter vlvl dc = $&pin_set
 let tend = 1n
 stop when time > $&tend
-tran 1p 100n 0 1p
+tran 0.5p 100n 0 0.5p
 
 * A failed meas keeps its old value, so each starts from a sentinel that
 * the post script refuses.
