@@ -225,11 +225,16 @@ compression bench.
   120 pH and 84 fF near 50 GHz and a 55 pH input coil hold K at 1.35 and
   S11 under -13 dB and cost about 0.4 dB of P1dB at slow_hot.
 
-The chain as built reads, in these runs, P1dB 3.01 dBm and PAE 6.28 % at
-slow_hot, P1dB 5.7 dBm at tt and a Vce peak of 1.61 V at fast_cold and
-1.32 V, so P1dB at slow_hot and the Vce peak at fast_cold pull against each
-other through the feed by about 0.15 dB per 0.03 V. The compression bench
-of the whole run gives the figures that the rows judge.
+On the schematic cells these runs read P1dB 3.02 dBm and PAE 6.25 % at
+slow_hot and a Vce peak of 1.58 V at fast_cold and 1.32 V with the feed at
+13.3 ohm, so P1dB at slow_hot and the Vce peak at fast_cold pull against
+each other through the feed by about 0.15 dB per 0.03 V. Extraction of the
+drawn core added about 30 fF at the driver's base node and cost 1.4 dB of
+gain and 11 dB of input match, so the input, driver collector and output
+collector coils were tuned again with the core extracted (45, 40 and 50 pH).
+The whole run of commit d1b9f2e (README section 3) then reads P1dB 3.34 dBm
+and PAE 6.62 % at slow_hot, a Vce peak of 1.52 V at fast_cold and 1.32 V,
+and 49.2 mW at typical full drive, each within the specification's limit.
 
 16. Thermal coupling of the output reference
 ============================================
@@ -363,3 +368,24 @@ at tt_low only, where P1dB is 5.41 dBm with a PAE of 10.1 %, and 6.87 dBm
 with a Vce peak of 1.44 V with VCC at 1.32 V; the stretch P1dB of 6 dBm is
 not reached at 1.08 V. The compression runs at the other five corners were
 stopped for time and stand in ``signoff/pending``.
+
+20. Checks that the drawn core changed
+======================================
+
+Once the bias generator was simulated from its layout, the planted fault
+that shrank the driver's mirror device in ``cells/bias.spice`` moved no
+figure, so the whole run of commit d1b9f2e reported it as not caught. The
+circuit fault is now a slip in the top level's wiring (the driver reference
+sensing the output line), which the schematic simulates; a run of the
+start-up bench with it applied read bias_startup at 0 to 0.004 at all four
+corners.
+
+In the same run the rebuilt check found no detector table, because signoff
+compares before its benches run. ``make test`` now makes the table under
+``build/`` first.
+
+The output stage's block row read 2.82 dBm at slow_hot while its bench
+placed the drawn stage between the schematic driver and bias generator,
+because the coils are tuned for the extracted core. With the extracted
+neighbours the same sweep reads 3.35 dBm, against 3.34 dBm from the
+compression bench of the whole macro.

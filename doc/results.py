@@ -47,6 +47,10 @@ def worst(values, row):
     return min(values) if "min" in row else max(values)
 
 
+def within(value, row):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
 def marks(report):
     found = {}
     for item in report["checks"].get("spec", {}).get("items", []):
@@ -79,9 +83,11 @@ def table(config, run):
         tag = " x" if extracted[name] else ""
         cells = [f"{worst(found[corner], row):.3g}{tag}" if found.get(corner) else "-"
                  for corner in CORNERS]
-        mark = MARKS.get(status.get(name), status.get(name, "not run"))
         if row.get("stretch"):
-            mark += " (stretch)"
+            mark = ("met" if all(within(worst(found[corner], row), row) for corner in found)
+                    else "not met") + " (stretch)" if found else "not run (stretch)"
+        else:
+            mark = MARKS.get(status.get(name), status.get(name, "not run"))
         print(f"| {name}: {row.get('about', '')} | {limit_text(row)} | "
               + " | ".join(cells) + f" | {mark} |")
     print()
