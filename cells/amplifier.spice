@@ -1,6 +1,10 @@
 * ----------------------------------------------------------------------------
 * amplifier.spice  RF chain, bias generator and coils
 * ----------------------------------------------------------------------------
+* Ports: rfin, rfout, supplies vcc and vdd, gnd, iref, the driver bias line
+* vb_drv and its sense vs_drv, the output bias line vb_out and its sense
+* vs_out.
+*
 * Coil wire lengths follow the floorplan: 45 um at the input and 50 um at
 * the output match, 40 um at the driver collector and interstage, 5 um for
 * Le. The coils were tuned with the drawn core extracted. Each

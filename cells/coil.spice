@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
 * coil.spice  lumped coil, Q of 15 at 60.5 GHz
 * ----------------------------------------------------------------------------
+* Ports: the coil's ends a and b.
+*
 * l is the spiral, wire the length of its connecting wire in um. Extraction
 * gives capacitance only, so the wire's inductance is estimated here at
 * 1 pH/um and its resistance at 2 mohm/um of 5 um wide TopMetal2.

@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
 * comparator.spice  continuous-time comparator, PMOS inputs
 * ----------------------------------------------------------------------------
+* Ports: inputs inp and inn, output out, vdd, gnd.
+*
 * out is high when inp is above inn. A resistor-loaded preamp with a gain
 * near 5 drives a second PMOS pair with a mirror load, so a 10 mV input
 * already switches most of the second stage's tail current.

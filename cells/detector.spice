@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
 * detector.spice  HBT envelope detector with undriven twin
 * ----------------------------------------------------------------------------
+* Ports: rfout (the tap), detector outputs det_p and det_n, vdd, gnd.
+*
 * The reading is V(det_p) - V(det_n). The twin runs at four times the current
 * of the driven side, so the reading carries a VT ln 4 term that cancels most
 * of the fall of the detector law with temperature. NMOS sinks keep the law

@@ -1,6 +1,9 @@
 * ----------------------------------------------------------------------------
 * threshold.spice  rppd string, its reference and the tap select
 * ----------------------------------------------------------------------------
+* Ports: det_n (foot of the string), tap select sel and its complement
+* selb, tap to the comparator, vdd, gnd.
+*
 * The string hangs from DET_N and carries a current copied from a
 * current-mode bandgap: Vbe/R1 plus VT ln 8/R0, summed so that the tempco
 * cancels. All resistors are rppd of one width, so each tap is a fixed

@@ -2,13 +2,14 @@
 // caepa60_test.sv  detector window test logic
 // ----------------------------------------------------------------------------
 `timescale 1ps / 1ps
+`default_nettype none
 
 module caepa60_test (
-    input  logic       tclk,
-    input  logic       test_en,
-    input  logic       cmp,
-    output logic       tap_sel,
-    output logic [1:0] flag
+    input  logic       tclk,        // test clock, 1 GHz at most
+    input  logic       test_en,     // high runs the window test, low resets
+    input  logic       cmp,         // comparator, high when DET_P is above the tap
+    output logic       tap_sel,     // high selects the high threshold tap
+    output logic [1:0] flag         // 00 no result, 01 below, 10 within, 11 above
 );
 
     // ------------------------------------------------------------------------
@@ -120,3 +121,5 @@ module caepa60_test (
             endcase
 
 endmodule
+
+`default_nettype wire
