@@ -11,8 +11,10 @@ at DC: with TEST_EN high, FLAG[1:0] reports below (01), within (10) or
 above (11) the window of -5 to +2 dBm.
 
 The whole macro is designed at transistor level on the kit's devices and is
-simulated with ngspice. Coils are lumped models with a Q of 15 and an
-estimate of their wire inductance.
+simulated with ngspice. The driver, the output stage and the bias generator
+are drawn (`layout/draw_core.py`) and every bench simulates them from their
+extracted layouts. Coils are lumped models with a Q of 15 and an estimate
+of their wire inductance.
 
 ## 1. Block diagram
 
