@@ -389,3 +389,12 @@ placed the drawn stage between the schematic driver and bias generator,
 because the coils are tuned for the extracted core. With the extracted
 neighbours the same sweep reads 3.35 dBm, against 3.34 dBm from the
 compression bench of the whole macro.
+
+The macro bench with the core extracted is most of the CPU time of a whole
+run. One run of it at tt with the trapezoidal rule in place of gear (same
+reltol of 1e-4, xtrtol of 7 and 1 ps maximum step, on a machine loaded by
+eight other runs) took 1403 s of CPU against 30 to 50 minutes for the gear
+runs of the whole run of d1b9f2e, and read the same codes (01, 10, 11),
+a gain 0.14 dB higher (17.32 against 17.18 dB, gear damps the network) and a
+supply power 0.1 % higher (49.31 against 49.25 mW). The deck still runs gear
+until the other corners and the mismatch samples have been run with it.
