@@ -55,16 +55,35 @@ ac lin 1 60.5e9 60.5e9
 let gain_ac = db(2*v(rfout))
 set gain_text = "$&gain_ac"
 
-* sweep
-let pin_set = -gain_ac - 6
-set pin_text = "$&pin_set"
-alter vlvl dc = $&pin_set
-let tend = 1n
-stop when time > $&tend
+* small-signal level, 25 dB under the sweep's start
+* Its transient gain must agree with the AC gain before the compression
+* point, which is referred to the AC gain, can be trusted.
+let pin_small = -gain_ac - 31
+alter vlvl dc = $&pin_small
+stop when time > 1n
 tran 0.5p 100n 0 0.5p
 
 * A failed meas keeps its old value, so each starts from a sentinel that
 * the post script refuses.
+let tnow = time[length(time) - 1]
+let t1 = tnow - 20/60.5e9
+let m_s = 1e30
+let m_c = 1e30
+meas tran m_s avg v(msin) from=$&t1 to=$&tnow
+meas tran m_c avg v(mcos) from=$&t1 to=$&tnow
+let gain_ac = $gain_text
+let gain_small = db(2*sqrt(m_s^2 + m_c^2)) + 10 + gain_ac + 31
+set small_text = "$&gain_small"
+
+* sweep
+let pin_set = -gain_ac - 6
+set pin_text = "$&pin_set"
+alter vlvl dc = $&pin_set
+let tend = tnow + 1n
+delete all
+stop when time > $&tend
+resume
+
 let gain_ac = $gain_text
 let pin_set = $pin_text
 let target = gain_ac - 1
@@ -104,8 +123,9 @@ while n lt levels_max
 end
 
 let gain_ref = vector(20)*0 + gain_ac
+let gain_small = vector(20)*0 + $small_text
 let level = vector(20)
 setscale level
-wrdata block_output.txt used pin_dbm sin_last cos_last gain_ref
+wrdata block_output.txt used pin_dbm sin_last cos_last gain_ref gain_small
 .endc
 .end

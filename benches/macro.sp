@@ -68,7 +68,7 @@ rsrc  rfs rfin 50
 bgain gain_used 0 v = gain_db({vdd})
 
 * test clock at 1 GHz with 100 ps edges, rising at 0.25 ns + k ns
-* TEST_EN rises 0.6 ns after the lead of each step, between two TCLK edges,
+* TEST_EN rises 0.6 ns after the start of each step, between two TCLK edges,
 * and the reading ends at the 17th edge after it. FLAG is read 2.8 ns later,
 * 0.2 ns before TEST_EN falls, which leaves its buffer 1.8 ns past the 1.0 ns
 * that it takes to charge the 1 pF pin at slow_cold.

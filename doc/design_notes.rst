@@ -398,3 +398,25 @@ runs of the whole run of d1b9f2e, and read the same codes (01, 10, 11),
 a gain 0.14 dB higher (17.32 against 17.18 dB, gear damps the network) and a
 supply power 0.1 % higher (49.31 against 49.25 mW). The deck still runs gear
 until the other corners and the mismatch samples have been run with it.
+
+21. Drawing the core
+====================
+
+The first draw of the driver and output stage failed LVS, because their
+schematics gave several rppd a length of 0.4 um, under the kit's minimum of
+0.5 um (Rppd.e), and the PCell drew 0.5 um. Those resistors are now 0.5 um
+long with their widths scaled to keep the value. The 3.11 um trap MIM then
+failed TM1.a: its TopMetal1 stub stuck out past the small top plate and
+left a 1.52 um neck. Stubs now stay inside small top plates.
+
+Once extracted, the RF devices lost their schematic names, so every probe
+of a device current (@q...xq1) stopped the compression and start-up
+benches. Each stage's DC current is now read in its collector coil, which
+lies outside the drawn core. Magic, which signoff runs for the extraction,
+stopped on a signal when HOME was unset, so ``.ci/run`` gives it an empty
+folder.
+
+The block row of the output stage first read P1dB from a sweep that started
+9 dB under the compression point. It now holds a level 25 dB under that
+start first and refuses a run whose transient gain there lies more than
+0.3 dB from the AC gain (0.04 dB low at tt and slow_hot).

@@ -63,6 +63,12 @@ minutes. It took 5461 s of wall time and 587 CPU minutes (user and system
 time of all its processes). The output configuration was run again after
 commit 6874050 changed its block bench, and its table is from that run.
 
+The run itself is summarised below.
+
+| Run | Commit | Wall time | CPU time | Verdicts |
+|---|---|---|---|---|
+| `bash .ci/run` on a fresh clone, eight cores | d1b9f2e | 5461 s (91 min) | 587 min | bias, driver PASS; caepa60, output FAIL (see below) |
+
 In the configuration caepa60 the driver, output stage and bias generator
 are simulated from their extracted layouts, and the detector, threshold
 string, comparator, coils and kit cells from their schematics; signoff's
