@@ -59,26 +59,21 @@ C ?= tt
 bench: rtl-cosim
 	$(SIGNOFF) sim signoff/caepa60.toml $(B) --corner $(C) --samples 0
 
-# Crossed corners, outside CI. Each bench runs its corners in turn, because
-# two runs of one bench share a folder; the three benches run side by side
-# with make -j3. The output is committed as doc/crossings.txt.
-CROSSINGS := tt_low tt_high ff_hot_low ss_cold_high ss_passives_fast ff_passives_slow
+# Crossed corners, outside CI. The three benches run side by side with
+# make -j3, each over all crossed corners in one call. The output is
+# committed as doc/crossings.txt.
+CROSSINGS := tt_low,tt_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow
 CROSSING_BENCHES := sparams compression detector
 
 crossings:
 	@rm -rf build/crossings && mkdir -p build/crossings
 	$(MAKE) -j3 $(addprefix crossings-,$(CROSSING_BENCHES))
-	@{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0"; \
+	@{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --corner CORNERS --samples 0"; \
 	   cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES))); } > doc/crossings.txt
 
 crossings-%:
-	@for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim benches/crossings.toml $* --corner $$corner --samples 0 \
-	        >> build/crossings/$*.txt 2>&1 || echo "$* $$corner: run failed" >> build/crossings/$*.txt; \
-	done
-
-detector-table:
-	$(PYTHON) benches/detector_table.py
+	@$(SIGNOFF) sim benches/crossings.toml $* --corner $(CROSSINGS) --samples 0 -j 1 \
+	    > build/crossings/$*.txt 2>&1 || echo "$*: run failed" >> build/crossings/$*.txt
 
 # the table that signoff's rebuilt check compares with the committed one
 build/detector_table.csv: rtl-cosim layout
