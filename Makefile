@@ -75,6 +75,10 @@ crossings-%:
 	@$(SIGNOFF) sim benches/crossings.toml $* --corner $(CROSSINGS) --samples 0 -j 1 \
 	    > build/crossings/$*.txt 2>&1 || echo "$*: run failed" >> build/crossings/$*.txt
 
+# the committed typical table, remade after a change to the detector path
+detector-table: rtl-cosim
+	$(PYTHON) benches/detector_table.py benches/detector_table.csv
+
 # the table that signoff's rebuilt check compares with the committed one
 build/detector_table.csv: rtl-cosim layout
 	$(PYTHON) benches/detector_table.py $@

@@ -9,10 +9,11 @@ caepa60 detector reading and window edges against output power at 60.5 GHz
 * the slowest corner, where these holds leave it within 0.11 dB of its
 * level 16 ns into a step.
 *
-* Steps of 1.5 ps (11 a cycle) and a reltol of 1e-3 take half the CPU time
-* of 0.75 ps and 1e-4 at tt. They move each window edge by 0.05 dB and each
-* reading by 1.2 %, which the typical table, made with the same settings,
-* takes up.
+* Trapezoidal steps of 3 ps (5.5 a cycle) and a reltol of 1e-3. At tt they
+* read each level within 0.8 % of 1.5 ps steps, and in 58 % of their CPU
+* time. Gear's method at 1.5 ps, the earlier setting, damped the carrier and
+* read 1.6 % low; trapezoidal steps of 4 ps read the +2 dBm level 7 % low.
+* The typical table is made with the same settings.
 .include benches/fixture.inc
 
 .param hold_first = 12n
@@ -79,9 +80,9 @@ echo "rfout_load_ff = $&load_ff"
 echo "rfout_load_kohm = $&load_kohm"
 
 * drive steps, step k ends at hold_first + k*hold
-option reltol=1e-3
+option reltol=1e-3 method=trap
 save v(rfout) v(det_p) v(det_n) v(xthr.tlo) v(xthr.thi)
-tran 1.5p 76n 0 1.5p
+tran 3p 76n 0 3p
 wrdata detector.txt v(rfout) v(det_p) v(det_n) v(xthr.tlo) v(xthr.thi)
 
 let nominal_dbm = vector(9) - 5

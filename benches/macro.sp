@@ -90,13 +90,18 @@ bcos  mcos 0 v = v(rfout)*cos(2*pi*60.5e9*time)
 set wr_singlescale
 set wr_vecnames
 * ngspice lowers the truncation-error factor trtol from 7 to 1 for the
-* whole circuit once an XSPICE device is present, which made this deck
-* take 27 s per simulated ns against 14 s for the compression bench.
-* xtrtol keeps the time-step control that every other bench runs with.
-* A reltol of 1e-3 in place of 1e-4 took a third of the CPU time but read
-* the gain 1.1 dB low at tt, and with TCLK at 1 GHz it stopped on a timestep
-* too small 13.7 ns in, so the deck keeps 1e-4.
-set xtrtol=7
+* whole circuit once an XSPICE device is present; xtrtol sets it for this
+* deck. The trapezoidal rule with xtrtol at 20 and steps of at most 1 ps
+* took 770 s of CPU a run at the four corners, against 1403 s at tt with
+* xtrtol at 7 and 30 to 50 minutes with gear, and read the same codes, the
+* gain within 0.06 dB and the supply power within 0.05 % of xtrtol at 7.
+* Steps of at most 1.5 or 2 ps took as long (the error control already
+* holds the step near 1.2 ps). xtrtol at 30, and a reltol of 1e-3 with
+* xtrtol at 7, stopped on a time step too small where the test logic's
+* first SEL edge begins, 10.7 ns in at tt (design notes, "CPU time of a
+* whole run").
+set xtrtol=20
+option method=trap
 
 save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd) v(sel) v(cmp) v(gain_used)
 save v(xsup.vccs) v(xsup.vdds) v.xsup.vcc#branch v.xsup.vdd#branch

@@ -61,19 +61,19 @@ SIZES = {
     "bias": {
         "xmn0":  dict(w=10,  l=1,    ng=2),
         "xmn1":  dict(w=10,  l=1,    ng=2),
-        "xmp0":  dict(w=20,  l=1,    ng=4),
-        "xmp1":  dict(w=180, l=1,    ng=36),
-        "xmp2":  dict(w=120, l=1,    ng=24),
-        "xmp3":  dict(w=80,  l=1,    ng=16),
-        "xmp4":  dict(w=40,  l=1,    ng=8),
+        "xmp0":  dict(w=19,  l=1,    ng=1),
+        "xmp1":  dict(w=171, l=1,    ng=9),
+        "xmp2":  dict(w=114, l=1,    ng=6),
+        "xmp3":  dict(w=76,  l=1,    ng=4),
+        "xmp4":  dict(w=38,  l=1,    ng=2),
         "xqro":  dict(nx=1),
         "xrbo":  dict(w=0.5, l=5.5),
-        "xmho":  dict(w=80,  l=0.13, ng=16),
+        "xmho":  dict(w=76,  l=0.13, ng=4),
         "xcco":  dict(w=51,  l=51),
         "xcbo":  dict(w=26,  l=26),
         "xqrd":  dict(nx=1),
         "xrbd":  dict(w=0.5, l=5.5),
-        "xmhd":  dict(w=80,  l=0.13, ng=16),
+        "xmhd":  dict(w=76,  l=0.13, ng=4),
         "xccd":  dict(w=51,  l=51),
         "xcbd":  dict(w=26,  l=26),
     },
@@ -440,8 +440,8 @@ def mos_group(kit, name, units, kind, gate, end_gate=False):
     part.pins.append(Pin(gate, "Metal1", gate_pin, "up", stubs, via=(1, 1)))
 
     # tie strip under the units, strapped to every source finger
-    first = um(min(strip.left for strip in sources)) - 0.2
-    last = um(max(strip.right for strip in sources)) + 0.2
+    first = um(min(strip.left for strip in sources)) - 0.3
+    last = um(max(strip.right for strip in sources)) + 0.3
     tie = kit.pcell("ntap1" if kind == "pmos" else "ptap1", w=size(last - first), l="1u")
     tie_active = kit.shapes(tie, "Activ")[0]
     tie_trans = db.Trans(nm(first) - tie_active.left, -nm(TIE_GAP) - tie_active.top)
@@ -819,14 +819,14 @@ def mirror_order(counts):
 def draw_bias(kit):
     cell = Builder(kit, "bias")
     n, s = cell.nets, cell.size
-    unit = 2
-
-    def units(names):
+    def units(names, unit):
         counts = {name: s(name)["ng"] // unit for name in names}
         return [(name, n(name), s(name), unit) for name in mirror_order(counts)]
 
-    nmos = mos_group(kit, "input", units(["xmn0", "xmn1"]), "nmos", "iref")
-    mirror = mos_group(kit, "mirror", units(["xmp0", "xmp1", "xmp2", "xmp3", "xmp4"]), "pmos", "pg")
+    # one 19 um finger is the mirror's unit: the tallest PMOS finger whose far
+    # end stays within the 20 um latch-up distance of the tie strip below it
+    nmos = mos_group(kit, "input", units(["xmn0", "xmn1"], 2), "nmos", "iref")
+    mirror = mos_group(kit, "mirror", units(["xmp0", "xmp1", "xmp2", "xmp3", "xmp4"], 1), "pmos", "pg")
     helper_drv = mos_group(kit, "xmhd", [("xmhd", n("xmhd"), s("xmhd"), s("xmhd")["ng"])],
                            "pmos", n("xmhd")[1], end_gate=True)
     helper_out = mos_group(kit, "xmho", [("xmho", n("xmho"), s("xmho"), s("xmho")["ng"])],
