@@ -396,8 +396,8 @@ reltol of 1e-4, xtrtol of 7 and 1 ps maximum step, on a machine loaded by
 eight other runs) took 1403 s of CPU against 30 to 50 minutes for the gear
 runs of the whole run of d1b9f2e, and read the same codes (01, 10, 11),
 a gain 0.14 dB higher (17.32 against 17.18 dB, gear damps the network) and a
-supply power 0.1 % higher (49.31 against 49.25 mW). The deck still runs gear
-until the other corners and the mismatch samples have been run with it.
+supply power 0.1 % higher (49.31 against 49.25 mW). Section 22 (CPU time
+of a whole run) takes this further; the deck now runs the trapezoidal rule.
 
 21. Drawing the core
 ====================
@@ -420,3 +420,56 @@ The block row of the output stage first read P1dB from a sweep that started
 9 dB under the compression point. It now holds a level 25 dB under that
 start first and refuses a run whose transient gain there lies more than
 0.3 dB from the AC gain (0.04 dB low at tt and slow_hot).
+
+22. CPU time of a whole run
+===========================
+
+A whole run summed 587 CPU minutes (the fresh-clone run of d1b9f2e) against
+the 200 that let CI land within 120 minutes on two cores. Ten macro runs
+took about 45 minutes each, 46 detector runs about 2.4 and eight
+compression runs about 11. Each lever below was run against the setting it
+replaced at tt, then at the four corners.
+
+Where the time went. A profile of 1 ns of the macro bench at tt put 44 % of
+the CPU time in the PSP evaluation of the kit's MOS devices and most of
+another 16 % in its calls to the maths library. Of the 183 MOS devices in
+that netlist, 124 were the bias generator's: the extraction reports one
+device for each gate finger, and the mirror was drawn in 5 um fingers.
+The bias generator is now drawn in 19 um fingers, the tallest PMOS finger
+whose far end stays within the 20 um latch-up distance (LU.a) of the tie
+strip below it, one finger to each mirror unit. The same 3 ns of the macro
+at tt took 20.2 s of CPU against 31.8 s, over the same 3057 solver points;
+the drawn bias generator shrank from 16395 to 14253 um2, and its rows and
+the start-up, bias-loop and S-parameter rows held at all four corners. A
+first try at 20 um fingers failed LU.a by 0.6 um and one at 10 um fingers
+halved the devices only.
+
+The macro bench. Its error control held the step near 0.5 ps (about 2000
+solver points per simulated ns) because ngspice cuts trtol from 7 to 1 once
+an XSPICE device is in the circuit and the deck set it back to 7 only. With
+the trapezoidal rule, steps of at most 1 ps and xtrtol at 20, the step
+stays near 1.2 ps: 770 s of CPU a run at the four corners (bias generator
+then in 10 um fingers) against 1403 s at tt with xtrtol at 7 and 30 to 50
+minutes with gear. The codes were the same at every step and corner, the
+gain within 0.06 dB and the supply power within 0.05 % of the run with
+xtrtol at 7, and both within 0.1 dB and 0.1 % of the gear run of d1b9f2e
+(gear reads the gain lower: it damps the network). xtrtol at 15 read the
+same figures within 0.02 dB in 18 % more time. xtrtol at 30, and a reltol of
+1e-3 with xtrtol at 7, stopped on a time step too small at every corner,
+10.7 ns in at tt and fast_cold and 18.8 ns in at the slow corners, where
+the DAC bridge of the test logic begins its first SEL edge; ngspice named a
+bias reference transistor, which only carried the last failed iteration.
+Maximum steps of 1.5 and 2 ps took as long as 1 ps, since the error
+control already sets the step there.
+
+The detector bench. The trapezoidal rule at 3 ps steps took 74 s at tt
+against 131 s for gear at 1.5 ps, and read each of the nine levels within
+0.8 % of the trapezoidal rule at 1.5 ps. Gear at 1.5 ps read 1.6 % low, as
+it damps the carrier, and the trapezoidal rule at 4 ps read the +2 dBm level
+7 % low. The committed typical table was remade with the new setting.
+
+The compression bench. It is held by its 0.5 ps maximum step (2000 solver
+points per simulated ns, none rejected); a trtol of 15 changed no point. The
+step sets P1dB to within 0.14 dB (section 18, Simulation time of the
+detector and macro benches), and slow_hot has 0.34 dB of
+margin, so it stays.

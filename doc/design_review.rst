@@ -217,16 +217,18 @@ The table lists every case with its fix and its covering run.
      - The driver, output stage and bias generator are drawn and simulated
        from their extracted netlists, the wires from the core's ports to
        the coils keep their estimates in the RF chain, and the detector and
-       threshold string carry estimates on their longer nets. The
-       comparator has none yet and stands in signoff/pending.
+       threshold string and comparator carry estimates on their nets
+       longer than about 20 um.
      - every bench of the models configuration
    * - DR24
      - One whole run summed about 590 CPU minutes, about 5 hours on a
        two-core machine.
      - serious
      - Solver settings chosen by a run against the stricter ones, shorter
-       macro readings, fewer detector and compression levels; no row,
-       corner or sample is dropped.
+       macro readings, fewer detector and compression levels, and the bias
+       generator drawn in fewer, taller fingers, which the extraction
+       reports as fewer devices; no row, corner or sample is dropped. Still
+       over the budget, in signoff/pending.
      - CPU minutes in the README's results
    * - DR25
      - Documents drifted from the cells, and the results table lacked the
