@@ -462,6 +462,21 @@ bias reference transistor, which only carried the last failed iteration.
 Maximum steps of 1.5 and 2 ps took as long as 1 ps, since the error
 control already sets the step there.
 
+The whole fresh-clone run of 912d675, with xtrtol at 20, summed 245 CPU
+minutes (2516 s of wall time on eight cores that one crossed-corner run
+shared) and failed twice. Mismatch sample 5 of the macro at tt stopped on
+a time step too small at the same SEL edge, 10.74 ns in, with a step of
+1.25e-24 s left to take; increasing itl4 or minbreak did not move it, and
+xtrtol at 15 passed it. A deck that ran the transient again after such a
+stop read the sample, but signoff rightly refuses a run whose log holds a
+failed analysis, so the deck now runs xtrtol at 15 throughout. The
+detector bench's operating point at slow_hot, mismatch sample 10, ran out
+of ngspice's 100 iterations once the comparator carried its wire loads,
+and gmin and source stepping then failed; the same deck without those
+capacitors converged to the same point. An iteration limit of 400
+(itl1, in the configuration's solver options) converges directly, and all
+eleven detector runs at slow_hot passed with it.
+
 The detector bench. The trapezoidal rule at 3 ps steps took 74 s at tt
 against 131 s for gear at 1.5 ps, and read each of the nine levels within
 0.8 % of the trapezoidal rule at 1.5 ps. Gear at 1.5 ps read 1.6 % low, as
