@@ -348,26 +348,32 @@ The crossed corners of ``benches/crossings.toml`` run tt at 1.08 and 1.32 V
 on both supplies, ff transistors at 1.08 V and 105 C, ss transistors at
 1.32 V and -40 C, and ss and ff transistors with the passives and HBTs at
 the opposite corner. ``doc/crossings.txt`` holds the output of
-``make crossings`` with the core extracted. The table below gives the
-figures read from it.
+``make crossings`` at commit 148833f with the core extracted (6330 s of wall
+time, 116 CPU minutes). The table below gives the figures read from it and
+from the run's values file; P1dB, PAE and the Vce peak are at each corner's
+own supplies, and the Vce peak with VCC at 1.32 V as the vce_peak row sets
+it.
 
-==================  =========  ========  =====  ==========  ===========
-Corner              Gain (dB)  S11 (dB)  K      Det. error  Edge error
-                                                (dB)        (dB)
-==================  =========  ========  =====  ==========  ===========
-tt_low              16.76      -17.2     2.46   0.18        0.01
-tt_high             17.37      -18.0     2.42   0.11        0.35
-ff_hot_low          17.70      -12.3     2.25   0.26        0.42
-ss_cold_high        16.41      -18.6     2.45   0.31        0.09
-ss_passives_fast    19.37      -12.8     2.14   0.10        0.31
-ff_passives_slow    14.77      -19.0     2.82   0.12        0.07
-==================  =========  ========  =====  ==========  ===========
+==================  =====  =====  ====  ======  =====  ========  =====  =====
+Corner              Gain   S11    K     P1dB    PAE    Vce peak  Det.   Edge
+                    (dB)   (dB)         (dBm)   (%)    at 1.32   error  error
+                                                       V (V)     (dB)   (dB)
+==================  =====  =====  ====  ======  =====  ========  =====  =====
+tt_low              16.75  -17.2  2.46  5.41    10.1   1.44      0.19   0.06
+tt_high             17.37  -18.0  2.42  7.08    10.5   1.44      0.11   0.41
+ff_hot_low          17.70  -12.3  2.25  5.71    10.2   1.46      0.25   0.46
+ss_cold_high        16.40  -18.6  2.45  6.21    9.29   1.42      0.30   0.02
+ss_passives_fast    19.37  -12.8  2.15  7.31    12.2   1.52      0.09   0.35
+ff_passives_slow    14.76  -19.1  2.82  5.18    8.35   1.37      0.12   0.14
+==================  =====  =====  ====  ======  =====  ========  =====  =====
 
-Every specification row held at these corners. The compression bench ran
-at tt_low only, where P1dB is 5.41 dBm with a PAE of 10.1 %, and 6.87 dBm
-with a Vce peak of 1.44 V with VCC at 1.32 V; the stretch P1dB of 6 dBm is
-not reached at 1.08 V. The compression runs at the other five corners were
-stopped for time and stand in ``signoff/pending``.
+Every specification and project row held at all six corners, so no miss is
+recorded; the least margins are P1dB at ff_passives_slow (2.18 dB, where
+the gain is lowest, 14.8 dB) and the Vce peak at
+ss_passives_fast (0.08 V under 1.6 V, the highest gain). The stretch P1dB of
+6 dBm, which gates nothing, was not reached at tt_low, ff_hot_low and
+ff_passives_slow. The detector read within 0.32 dB through the compression
+sweep at every corner (compression_detector).
 
 20. Checks that the drawn core changed
 ======================================
@@ -439,10 +445,15 @@ The bias generator is now drawn in 19 um fingers, the tallest PMOS finger
 whose far end stays within the 20 um latch-up distance (LU.a) of the tie
 strip below it, one finger to each mirror unit. The same 3 ns of the macro
 at tt took 20.2 s of CPU against 31.8 s, over the same 3057 solver points;
-the drawn bias generator shrank from 16395 to 14253 um2, and its rows and
+the drawn bias generator shrank from 16395 to 14381 um2, and its rows and
 the start-up, bias-loop and S-parameter rows held at all four corners. A
 first try at 20 um fingers failed LU.a by 0.6 um and one at 10 um fingers
-halved the devices only.
+halved the devices only. The shorter device row first left the output
+reference 88 um from the output pair, since the core places the output
+stage at the bias generator's right edge and the capacitor row now set
+that edge; both rows now end at the right edge, which puts the reference
+back at 24.69 and 48.04 um from the two output devices, the spacings of the
+thermal-coupling run (section 16).
 
 The macro bench. Its error control held the step near 0.5 ps (about 2000
 solver points per simulated ns) because ngspice cuts trtol from 7 to 1 once
@@ -488,3 +499,15 @@ points per simulated ns, none rejected); a trtol of 15 changed no point. The
 step sets P1dB to within 0.14 dB (section 18, Simulation time of the
 detector and macro benches), and slow_hot has 0.34 dB of
 margin, so it stays.
+
+The whole fresh-clone run of 4d99479, with xtrtol at 15 and the iteration
+limit, passed every run: 259 CPU minutes and 2453 s of wall time on eight
+cores, about half of it in the macro bench, a quarter in the compression
+bench and a fifth in the detector bench. That is still above the 200
+minutes that let CI land on two cores, and stands in ``signoff/pending``.
+What is left would come from fewer simulated nanoseconds in the macro
+bench (its three readings are set by the test logic's 17 cycles at the
+rated 1 GHz TCLK), from fewer kit MOS devices in the detector path, whose
+PSP evaluations are most of each solver point, or from a larger
+compression step, which the 0.34 dB P1dB margin at slow_hot does not
+allow.
