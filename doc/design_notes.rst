@@ -445,15 +445,19 @@ The bias generator is now drawn in 19 um fingers, the tallest PMOS finger
 whose far end stays within the 20 um latch-up distance (LU.a) of the tie
 strip below it, one finger to each mirror unit. The same 3 ns of the macro
 at tt took 20.2 s of CPU against 31.8 s, over the same 3057 solver points;
-the drawn bias generator shrank from 16395 to 14381 um2, and its rows and
+the drawn bias generator shrank from 16395 to 14253 um2, and its rows and
 the start-up, bias-loop and S-parameter rows held at all four corners. A
 first try at 20 um fingers failed LU.a by 0.6 um and one at 10 um fingers
-halved the devices only. The shorter device row first left the output
-reference 88 um from the output pair, since the core places the output
-stage at the bias generator's right edge and the capacitor row now set
-that edge; both rows now end at the right edge, which puts the reference
-back at 24.69 and 48.04 um from the two output devices, the spacings of the
-thermal-coupling run (section 16).
+halved the devices only. The shorter device row leaves the output
+reference 88 um from the output pair (emitter centres, against 24.69 um in
+the thermal-coupling run of section 16), since the core places the output
+stage at the bias generator's right edge and the capacitor row now sets
+that edge. Drawing both rows to end at that edge put the reference back at
+24.69 and 48.04 um from the two output devices (commit f904e6a), but in the
+fresh-clone run of that commit the macro bench's mismatch sample 5 at tt
+stopped on a time step too small 64.75 ns in, as below, so the layout went
+back to the state of 4d99479 and the spacing stands in
+``signoff/pending``.
 
 The macro bench. Its error control held the step near 0.5 ps (about 2000
 solver points per simulated ns) because ngspice cuts trtol from 7 to 1 once
@@ -511,3 +515,11 @@ rated 1 GHz TCLK), from fewer kit MOS devices in the detector path, whose
 PSP evaluations are most of each solver point, or from a larger
 compression step, which the 0.34 dB P1dB margin at slow_hot does not
 allow.
+
+The stops on a time step too small are not a matter of xtrtol alone: with
+xtrtol at 15, the same mismatch sample stopped once the bias generator's
+rows were moved (f904e6a), 64.75 ns in, where the step was cut below
+ngspice's least step. Gear at xtrtol 7 never stopped in the runs of this
+project, at three to four times the CPU time; the trapezoidal rule with
+event-driven test logic needs a remedy that holds for any netlist, and
+stands in ``signoff/pending`` (macro_event_stop).

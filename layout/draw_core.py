@@ -833,21 +833,20 @@ def draw_bias(kit):
                            "pmos", n("xmho")[1], end_gate=True)
     reference_drv = single_npn(kit, "xqrd", n("xqrd"), s("xqrd"), "up")
     reference_out = single_npn(kit, "xqro", n("xqro"), s("xqro"), "up")
-    # both rows end at the right edge, which faces the output stage, so the
-    # output reference and its ballast sit next to the output devices
-    top = [reference_drv,
-           resistor(kit, "xrbd", n("xrbd"), s("xrbd"), flip=True),
-           substrate_tap(kit, "tap_drv", 2, "up"),
-           nmos, mirror, helper_drv, helper_out,
-           substrate_tap(kit, "tap_out", 2, "up"),
-           reference_out,
-           resistor(kit, "xrbo", n("xrbo"), s("xrbo"), flip=True)]
-    caps = [capacitor(kit, "xccd", n("xccd"), s("xccd"), "down"),
-            capacitor(kit, "xcbd", n("xcbd"), s("xcbd"), "down"),
-            capacitor(kit, "xcbo", n("xcbo"), s("xcbo"), "down"),
-            capacitor(kit, "xcco", n("xcco"), s("xcco"), "down")]
-    cell.row(left=list(reversed(top)), right=[])
-    cell.row(left=list(reversed(caps)), right=[], cap_row="down")
+    cell.row(left=[],
+             right=[reference_drv,
+                    resistor(kit, "xrbd", n("xrbd"), s("xrbd"), flip=True),
+                    substrate_tap(kit, "tap_drv", 2, "up"),
+                    nmos, mirror, helper_drv, helper_out,
+                    substrate_tap(kit, "tap_out", 2, "up"),
+                    reference_out,
+                    resistor(kit, "xrbo", n("xrbo"), s("xrbo"), flip=True)])
+    cell.row(left=[],
+             right=[capacitor(kit, "xccd", n("xccd"), s("xccd"), "down"),
+                    capacitor(kit, "xcbd", n("xcbd"), s("xcbd"), "down"),
+                    capacitor(kit, "xcbo", n("xcbo"), s("xcbo"), "down"),
+                    capacitor(kit, "xcco", n("xcco"), s("xcco"), "down")],
+             cap_row="down")
     return cell
 
 
