@@ -91,16 +91,18 @@ set wr_singlescale
 set wr_vecnames
 * ngspice lowers the truncation-error factor trtol from 7 to 1 for the
 * whole circuit once an XSPICE device is present; xtrtol sets it for this
-* deck. The trapezoidal rule with xtrtol at 15 and steps of at most 1 ps
-* took 905 s of CPU a run at the four corners, against 1403 s at tt with
-* xtrtol at 7 and 30 to 50 minutes with gear, and read the same codes, the
-* gain within 0.05 dB and the supply power within 0.06 % of xtrtol at 7.
-* xtrtol at 20 took 770 s but stopped in one mismatch sample of ten, and
-* xtrtol at 30 in every run, on a time step too small where the test
-* logic's first SEL edge begins (10.7 ns in at tt), with a step of
-* 1.25e-24 s left to take. Steps of at most 1.5 or 2 ps took
-* as long as 1 ps. The design notes ("CPU time of a whole run") have the
-* runs.
+* deck. In runs at commit 148833f, the trapezoidal rule with xtrtol at 15
+* and steps of at most 1 ps took 905 s of CPU a run at the four corners,
+* against 1403 s at tt with xtrtol at 7 and 30 to 50 minutes with gear, and
+* read the same codes, the gain within 0.05 dB and the supply power within
+* 0.06 % of xtrtol at 7. xtrtol at 30 stopped in every run on a time step
+* too small where the test logic's first SEL edge begins (10.7 ns in at
+* tt), with a step of 1.25e-24 s left to take; xtrtol at 20 stopped in one
+* mismatch sample of ten (912d675), and xtrtol at 15 in one of ten once
+* the bias generator's rows were moved (f904e6a). The committed netlist
+* passed all ten (4d99479); the stop stands in signoff/pending as
+* macro_event_stop. Steps of at most 1.5 or 2 ps took as long as 1 ps.
+* The design notes ("CPU time of a whole run") have the runs.
 set xtrtol=15
 option method=trap
 

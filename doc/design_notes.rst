@@ -448,7 +448,11 @@ at tt took 20.2 s of CPU against 31.8 s, over the same 3057 solver points;
 the drawn bias generator shrank from 16395 to 14253 um2, and its rows and
 the start-up, bias-loop and S-parameter rows held at all four corners. A
 first try at 20 um fingers failed LU.a by 0.6 um and one at 10 um fingers
-halved the devices only. The shorter device row leaves the output
+halved the devices only. With one finger to a unit, each unit's outer
+source strip stood 10 nm past the Metal1 of the tie strip below it, and
+the strap between them left a 2 nm notch that failed M1.a (4 markers);
+the tie strip now runs 0.3 um past the outer strips instead of 0.2 um.
+The shorter device row leaves the output
 reference 88 um from the output pair (emitter centres, against 24.69 um in
 the thermal-coupling run of section 16), since the core places the output
 stage at the bias generator's right edge and the capacitor row now sets
@@ -490,7 +494,16 @@ of ngspice's 100 iterations once the comparator carried its wire loads,
 and gmin and source stepping then failed; the same deck without those
 capacitors converged to the same point. An iteration limit of 400
 (itl1, in the configuration's solver options) converges directly, and all
-eleven detector runs at slow_hot passed with it.
+eleven detector runs at slow_hot passed with it. The iteration limit treats
+the symptom: the threshold string's current-mode bandgap has a second,
+zero-current state that its start-up leaves only in time, so its DC
+solution stays sensitive to the solver's path; a start-up that also
+defines the DC solution would be the deeper fix.
+
+The Makefile's phony target detector-table, which the README lists for
+remaking the committed table, had no recipe, so ``make detector-table``
+did nothing; it now runs ``benches/detector_table.py`` on the committed
+file.
 
 The detector bench. The trapezoidal rule at 3 ps steps took 74 s at tt
 against 131 s for gear at 1.5 ps, and read each of the nine levels within
