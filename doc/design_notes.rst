@@ -496,9 +496,10 @@ capacitors converged to the same point. An iteration limit of 400
 (itl1, in the configuration's solver options) converges directly, and all
 eleven detector runs at slow_hot passed with it. The iteration limit treats
 the symptom: the threshold string's current-mode bandgap has a second,
-zero-current state that its start-up leaves only in time, so its DC
-solution stays sensitive to the solver's path; a start-up that also
-defines the DC solution would be the deeper fix.
+zero-current state, the failed solve reported a singular matrix among its
+eight parallel HBTs, and its DC solution stays sensitive to the solver's
+path; a reference whose operating point converges without help would be
+the deeper fix, and was not tried.
 
 The Makefile's phony target detector-table, which the README lists for
 remaking the committed table, had no recipe, so ``make detector-table``
