@@ -97,11 +97,10 @@ set wr_vecnames
 * read the same codes, the gain within 0.05 dB and the supply power within
 * 0.06 % of xtrtol at 7. xtrtol at 30 stopped in every run on a time step
 * too small where the test logic's first SEL edge begins (10.7 ns in at
-* tt), with a step of 1.25e-24 s left to take; xtrtol at 20 stopped in one
-* mismatch sample of ten (912d675), and xtrtol at 15 in one of ten once
-* the bias generator's rows were moved (f904e6a). The committed netlist
-* passed all ten (4d99479); the stop stands in signoff/pending as
-* macro_event_stop. Steps of at most 1.5 or 2 ps took as long as 1 ps.
+* tt). Such a stop follows a breakpoint while the output reference sits in
+* quasi-saturation, and a given netlist and seed always run the same way;
+* the design notes ("Stops on a time step too small") have the cause.
+* Steps of at most 1.5 or 2 ps took as long as 1 ps.
 * The design notes ("CPU time of a whole run") have the runs.
 set xtrtol=15
 option method=trap

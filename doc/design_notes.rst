@@ -452,16 +452,19 @@ halved the devices only. With one finger to a unit, each unit's outer
 source strip stood 10 nm past the Metal1 of the tie strip below it, and
 the strap between them left a 2 nm notch that failed M1.a (4 markers);
 the tie strip now runs 0.3 um past the outer strips instead of 0.2 um.
-The shorter device row leaves the output
+The shorter device row first left the output
 reference 88 um from the output pair (emitter centres, against 24.69 um in
 the thermal-coupling run of section 16), since the core places the output
-stage at the bias generator's right edge and the capacitor row now sets
-that edge. Drawing both rows to end at that edge put the reference back at
-24.69 and 48.04 um from the two output devices (commit f904e6a), but in the
-fresh-clone run of that commit the macro bench's mismatch sample 5 at tt
-stopped on a time step too small 64.75 ns in, as below, so the layout went
-back to the state of 4d99479 and the spacing stands in
-``signoff/pending``.
+stage at the bias generator's right edge and the capacitor row set that
+edge. Both rows now end at that edge, so the reference sits 24.69 and
+48.04 um from the two output devices again (36.36 um from the pair's
+centre, which ``make layout`` prints), with its ballast between them. Each
+line's decoupling capacitor sits at the end of the capacitor row that faces
+its stage (xcbd towards the driver, xcbo towards the output stage), with
+the two helper-loop capacitors between them. The cell grew to 14381 um2
+(``signoff run signoff/bias.toml``, which passed DRC, LVS and its rows). A first version with the
+capacitors in the old order (f904e6a) stopped one macro mismatch sample on
+a time step too small; section 23 has the cause.
 
 The macro bench. Its error control held the step near 0.5 ps (about 2000
 solver points per simulated ns) because ngspice cuts trtol from 7 to 1 once
@@ -530,10 +533,63 @@ PSP evaluations are most of each solver point, or from a larger
 compression step, which the 0.34 dB P1dB margin at slow_hot does not
 allow.
 
-The stops on a time step too small are not a matter of xtrtol alone: with
-xtrtol at 15, the same mismatch sample stopped once the bias generator's
-rows were moved (f904e6a), 64.75 ns in, where the step was cut below
-ngspice's least step. Gear at xtrtol 7 never stopped in the runs of this
-project, at three to four times the CPU time; the trapezoidal rule with
-event-driven test logic needs a remedy that holds for any netlist, and
-stands in ``signoff/pending`` (macro_event_stop).
+The stops on a time step too small are not a matter of xtrtol alone;
+section 23 has their cause.
+
+23. Stops on a time step too small
+==================================
+
+Every stop of the macro bench on a time step too small had one cause, found
+on mismatch sample 5 at tt of commit 912d675 with xtrtol at 20, which stops
+10.74 ns in (a run of about a minute). ngspice failed to converge at the
+first step after a breakpoint, at every step size down to its least
+(1e-23 s, then 1.25e-24 s left to take), and named the output reference
+xqro each time. The breakpoint was the SEL edge of the DAC bridge, 10.7415
+ns in. The output reference runs with its collector at its base voltage
+less the source-gate voltage of its PMOS helper, 0.34 V at tt against
+0.87 V on its base, so its base-collector junction is forward biased by
+about 0.53 V. There the kit's VBIC model has its quasi-saturation terms
+(rci, qco, gamm) in play.
+
+The runs below each changed one thing in that deck. Each ran to 11 ns.
+
+=====================================================  ==========
+Change                                                 Result
+=====================================================  ==========
+none                                                   stops
+SEL bridge output loaded by 1 Mohm only                stops
+DAC bridge edges of 5 ps or 200 ps                     stops
+SEL bridge removed, a plain PWL corner at 10.7415 ns   stops
+SEL bridge removed                                     runs
+d_cosim delay 150 ps in place of 200 ps                runs
+xqro without self-heating                              stops
+xqro on a model copy with rci = 0, qco = 0 or gamm = 0 runs (each)
+xmu 0.3, 0.4 or 0.45                                   stops
+itl4 200, reltol 3e-4, abstol 1e-10, gmin 1e-11        stops (each)
+rshunt 1e12                                            stops
+gear, xtrtol 20 or 30                                  runs
+=====================================================  ==========
+
+So the stop needs no XSPICE device: any breakpoint at an unlucky instant
+does it, once the reference sits in quasi-saturation, and the test logic's
+edges supply the breakpoints. Which run meets such an instant depends on
+the netlist, the mismatch draw and the step control, but a given netlist
+and seed always give the same run. Gear at xtrtol 30 passed all seven tt
+runs of the netlist of f904e6a but read the macro gain 0.9 dB low (16.36
+against 17.26 dB), since it damps the carrier, and gear at xtrtol 7 takes
+three to four times the CPU time of the trapezoidal rule.
+
+The lasting fix takes the references out of quasi-saturation. A diagnostic
+run put an ideal 0.3 V level shift (15 kohm and a 20 uA sink) between each
+reference collector and its helper's gate: the output reference then sat at
+a collector-emitter voltage of 0.64 V and the run went through at xtrtol 20,
+but the output stage's current fell by 7 % and the driver's by 44 % (the
+output at the first drive step by 4.6 dB), the reference ran 2.7 K warmer
+on twice the dissipation, and at xtrtol 30 an HBT of the threshold
+reference stopped instead. The
+stages' currents, and so gain, P1dB and PAE at every corner, depend on the
+references' quasi-saturation today, so that fix is a redesign of the bias
+generator with every row run again. It stands in ``signoff/pending``
+(macro_event_stop) with this analysis, and every change to the macro
+netlist or bench is judged by a whole run, which passes or stops the same
+way each time.

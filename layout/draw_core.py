@@ -833,20 +833,22 @@ def draw_bias(kit):
                            "pmos", n("xmho")[1], end_gate=True)
     reference_drv = single_npn(kit, "xqrd", n("xqrd"), s("xqrd"), "up")
     reference_out = single_npn(kit, "xqro", n("xqro"), s("xqro"), "up")
-    cell.row(left=[],
-             right=[reference_drv,
-                    resistor(kit, "xrbd", n("xrbd"), s("xrbd"), flip=True),
-                    substrate_tap(kit, "tap_drv", 2, "up"),
-                    nmos, mirror, helper_drv, helper_out,
-                    substrate_tap(kit, "tap_out", 2, "up"),
-                    reference_out,
-                    resistor(kit, "xrbo", n("xrbo"), s("xrbo"), flip=True)])
-    cell.row(left=[],
-             right=[capacitor(kit, "xccd", n("xccd"), s("xccd"), "down"),
-                    capacitor(kit, "xcbd", n("xcbd"), s("xcbd"), "down"),
-                    capacitor(kit, "xcbo", n("xcbo"), s("xcbo"), "down"),
-                    capacitor(kit, "xcco", n("xcco"), s("xcco"), "down")],
-             cap_row="down")
+    # Both rows end at the right edge, which faces the output stage, so the
+    # output reference and its ballast sit next to the output devices. Each
+    # line's decoupling capacitor ends the row on the side of its stage.
+    top = [reference_drv,
+           resistor(kit, "xrbd", n("xrbd"), s("xrbd"), flip=True),
+           substrate_tap(kit, "tap_drv", 2, "up"),
+           nmos, mirror, helper_drv, helper_out,
+           substrate_tap(kit, "tap_out", 2, "up"),
+           reference_out,
+           resistor(kit, "xrbo", n("xrbo"), s("xrbo"), flip=True)]
+    caps = [capacitor(kit, "xcbd", n("xcbd"), s("xcbd"), "down"),
+            capacitor(kit, "xccd", n("xccd"), s("xccd"), "down"),
+            capacitor(kit, "xcco", n("xcco"), s("xcco"), "down"),
+            capacitor(kit, "xcbo", n("xcbo"), s("xcbo"), "down")]
+    cell.row(left=list(reversed(top)), right=[])
+    cell.row(left=list(reversed(caps)), right=[], cap_row="down")
     return cell
 
 
@@ -898,6 +900,9 @@ def main():
     dx_drv = um(bias_box.left) - 20.0 - um(driver_box.right)
     for name, dx, dy in (("bias", 0, 0), ("output", dx_out, dy_out), ("driver", dx_drv, 0)):
         core.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(nm(dx), nm(dy))))
+
+    spacing = abs(pair[0] + dx_out - reference[0])
+    print(f"output reference to the output pair's centre: {spacing:.2f} um")
 
     for name, cell in list(cells.items()) + [("core", core)]:
         path = os.path.join(out, name + ".gds")
