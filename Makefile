@@ -7,7 +7,7 @@ PYTHON   := python3
 
 include rtl/rtl.mk
 
-.PHONY: all test pytest signoff pending sim bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv clean
+.PHONY: all test pytest signoff pending sim quick plots bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv clean
 
 all: rtl-cosim
 
@@ -50,8 +50,30 @@ layout-pictures:
 # Design runs
 # ----------------------------------------------------------------------------
 
-sim: rtl-cosim
-	$(SIGNOFF) sim signoff/caepa60.toml macro --corner tt --samples 0
+# The whole macro at typical, and the S-parameter bench alone for a first
+# look. Both print signoff's table and exit non-zero only on a failed
+# simulation, since a missed row is for make test to judge.
+sim: rtl-cosim build/layout/core.gds
+	@$(PYTHON) benches/summary.py macro
+
+quick: build/layout/core.gds
+	@$(PYTHON) benches/summary.py sparams --rows gain,input_match,stability_k
+
+# drawn once for the design runs, again after a change of the script
+build/layout/core.gds: layout/draw_core.py
+	@PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py > /dev/null
+
+# Datasheet plots, from the run folders of three benches at the four
+# corners, two simulations at a time. The compression plot needs the
+# model's sweeps in doc/model and stops without them.
+PLOT_CORNERS := tt,slow_hot,slow_cold,fast_cold
+PLOT_OPTIONS ?=
+
+plots: rtl-cosim build/layout/core.gds
+	@for bench in sparams detector compression; do \
+	    $(PYTHON) benches/summary.py $$bench --corner $(PLOT_CORNERS) --jobs 2 || exit 1; \
+	done
+	$(PYTHON) doc/plots.py --made-by "make plots $(PLOT_OPTIONS)" $(PLOT_OPTIONS)
 
 # One bench at one corner, for example make bench B=compression C=slow_hot
 B ?= sparams

@@ -1,0 +1,385 @@
+=================
+caepa60 datasheet
+=================
+
+1. Description
+==============
+
+caepa60 is a 60 GHz power-amplifier hard macro in IHP SG13G2. It is the
+transmitter's last stage in a wearable headset's short-range link, which
+sends multi-gigabit on-off-keyed data over about a metre in line of sight.
+The macro delivers at least +3 dBm output 1 dB compression point at
+60.5 GHz from one 1.2 V rail and is matched to 50 ohm at both RF ports.
+
+Two common-emitter npn13G2 stages amplify the carrier. The driver runs in
+class A, and the output stage runs in a light class AB with inductive
+emitter degeneration. A beta-helped current mirror with PMOS-follower
+helpers biases both stages from the reference current IREF. An HBT
+envelope detector and its undriven twin sample RFOUT, and a continuous-time
+comparator, an rppd threshold string and a small block of test logic let a
+production tester check the output power at DC. With TEST_EN high, FLAG[1:0]
+reports whether RFOUT is below, within or above the window of -5 to +2 dBm.
+
+The driver, the output stage and the bias generator are drawn. The coils
+are lumped models with a Q of 15 and an estimate of their wire inductance,
+and they stay outside the drawn core.
+
+2. Block diagram
+================
+
+The diagram shows the signal path and the test path.
+
+::
+
+                     VCC                      VCC
+                      |                        |
+                    coil                 rppd feed, coil
+                      |                        |
+    RFIN --match-- driver Q1 --interstage-- output Q2 --output match--+-- RFOUT
+                      |          ^             |     ^                |
+                     GND         |           coil Le |              tap
+                                 |             |     |                |
+    IREF --> bias generator -----+--ballast---GND----+       detector, twin --> DET_P, DET_N
+                  (VDD)                                               |
+                                      threshold string --tap--> comparator --> test logic --> FLAG[1:0]
+                                             ^                                    |
+                                             +------------ TAP_SEL ---------------+   TEST_EN, TCLK
+
+3. Pins
+=======
+
+The macro has the pins below. Logic levels are those of the kit's
+sg13g2_stdcell cells on VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 8 30 41
+
+   * - Pin
+     - Direction
+     - Domain
+     - Level
+     - Function
+   * - RFIN
+     - input
+     - VCC
+     - RF, 50 ohm, DC blocked inside
+     - carrier input
+   * - RFOUT
+     - output
+     - VCC
+     - RF into 50 ohm, DC blocked inside
+     - amplified carrier
+   * - VCC
+     - supply
+     - VCC
+     - 1.08 to 1.32 V
+     - collectors of both RF stages
+   * - VDD
+     - supply
+     - VDD
+     - 1.08 to 1.32 V
+     - bias generator, detector, comparator, threshold string and test logic
+   * - GND
+     - ground
+     - both
+     - 0 V
+     - common ground and RF reference
+   * - IREF
+     - input
+     - VDD
+     - 100 uA into the pin, which sits at one NMOS gate-source voltage
+     - bias reference, zero turns the RF stages off
+   * - DET_P
+     - output
+     - VDD
+     - DC, read as V(DET_P) - V(DET_N)
+     - detector output, load at least 100 kohm and at most 1 pF
+   * - DET_N
+     - output
+     - VDD
+     - DC, near 0.1 V
+     - undriven detector twin and foot of the threshold string, same load as DET_P
+   * - TEST_EN
+     - input
+     - VDD
+     - CMOS, 0 or VDD
+     - high runs the window test, low holds the test logic in reset
+   * - TCLK
+     - input
+     - VDD
+     - CMOS, 0 or VDD
+     - test clock, 1 GHz at most
+   * - FLAG[1:0]
+     - output
+     - VDD
+     - CMOS, 0 or VDD, into 1 pF
+     - window result, section 7
+
+4. Operating conditions
+=======================
+
+Every limit in section 5 holds over the conditions below. VCC and VDD may
+come up in any order and with IREF before or after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Corner names
+   * - Supply, VCC and VDD
+     - 1.08 to 1.32 V, 1.2 V typical
+     - tt 1.2 V, slow 1.08 V, fast 1.32 V
+   * - Temperature
+     - -40 to 105 C, 27 C typical
+     - slow_hot 105 C, slow_cold and fast_cold -40 C
+   * - Process
+     - kit corners tt, ss (wcs) and ff (bcs)
+     - tt, slow_hot, slow_cold, fast_cold
+   * - Reference current IREF
+     - 100 uA, with 100 kohm across the source
+     - every corner
+   * - RF source and load
+     - 50 ohm at RFIN and RFOUT
+     - every corner
+   * - Carrier
+     - 59 to 62 GHz, 60.5 GHz for large-signal figures
+     - every corner
+   * - Supply feed in the testbenches
+     - 0.5 nH and 0.1 ohm in series with each supply
+     - every corner
+   * - TCLK and TEST_EN in the testbenches
+     - 100 ps edges through 50 ohm
+     - every corner
+
+The corners combine process, supply and temperature as follows: tt is
+typical at 1.2 V and 27 C, slow_hot is ss at 1.08 V and 105 C, slow_cold is
+ss at 1.08 V and -40 C, and fast_cold is ff at 1.32 V and -40 C. The row
+for the output HBT's peak collector-emitter voltage runs at VCC of 1.32 V
+at every corner, and one row of the detector window sweeps VDD alone at
+typical.
+
+5. Electrical characteristics
+=============================
+
+5.1 Run
+-------
+
+The figures of sections 5 to 8 come from the whole sign-off run below. Its
+verdicts are those of ``signoff run`` on each configuration in
+``signoff/``. A verdict of OPEN means that every row that failed stands in
+``signoff/pending`` with its reason.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: run
+   :end-before: .. part: rows
+
+5.2 Source of each figure
+-------------------------
+
+Each figure is marked with the netlist it was simulated on, read from the
+cells that the run's benches simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Source
+     - Meaning
+   * - extracted
+     - The driver, the output stage and the bias generator are simulated from
+       their extracted layouts (wiring capacitance). The detector, comparator,
+       threshold string, coils and the kit's logic cells are not drawn, so they
+       are always simulated from their schematics.
+   * - schematic
+     - The bench holds no drawn cell.
+   * - RTL (Icarus)
+     - The test logic's own testbench in Icarus Verilog.
+   * - model
+     - The real-number model of gain, AM-AM compression and the detector law.
+
+Signoff's own values file marks every figure of ``signoff/caepa60.toml`` as
+schematic, because part of each netlist is a schematic. The Source column
+gives the finer mark.
+
+5.3 Specification rows
+----------------------
+
+The table lists every row of the specification and of the project at each
+corner. A cell holds the worst value at that corner, over mismatch samples
+or a supply sweep where the row has them, and a dash marks a corner where
+the row is not set. The margin is the distance from the worst value of all
+corners to the limit, in the row's unit, and is positive when the row is
+met. A row with no figure yet says so in its status.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: rows
+   :end-before: .. part: stretch
+
+5.4 Drawn cells
+---------------
+
+Each drawn cell is also judged alone in a configuration of its own, with
+zero DRC errors, an LVS match and one row simulated on its extracted layout.
+The table gives those rows.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: blocks
+   :end-before: .. part: steps
+
+6. Stretch goals
+================
+
+Two goals of the specification are printed and gate nothing. The table
+gives them from the same run.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: stretch
+   :end-before: .. part: blocks
+
+7. Test mode
+============
+
+7.1 Operation
+-------------
+
+With TEST_EN low the test logic is held in reset and FLAG reads 00. TEST_EN
+may rise or fall at any TCLK phase and never changes the RF path. A fall
+resets FLAG to 00 at once, and a rise starts a fresh reading after a
+two-flop synchroniser.
+
+Each reading selects the low threshold tap, lets the comparator settle for
+two TCLK cycles, and counts five comparator samples. It then does the same
+on the high tap. Three of five samples decide each tap. The comparator
+enters the logic through a kit buffer and a two-flop synchroniser, and the
+tap select reaches the threshold string through kit cells. FLAG holds the
+result of the last reading until the next one ends.
+
+The timing of the test mode is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Parameter
+     - Value
+   * - TCLK frequency
+     - 1 GHz at most
+   * - Length of one reading
+     - 15 TCLK cycles
+   * - First reading after TEST_EN rises
+     - 17 TCLK cycles, 2 of them for the synchroniser
+   * - Samples on each tap
+     - 5, of which 3 decide
+   * - Comparator settling before the first counted sample of a tap
+     - 2 TCLK cycles
+   * - FLAG after TEST_EN falls
+     - 00 at once, asynchronous reset
+
+7.2 FLAG codes
+--------------
+
+FLAG[1:0] takes the codes below. The window edges are the specification's
+output powers at RFOUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - FLAG
+     - Taps
+     - Meaning
+   * - 00
+     - no result, or above the high tap and below the low tap
+     - TEST_EN low, no reading ended yet, or an inconsistent pair
+   * - 01
+     - below both taps
+     - RFOUT below -5 dBm
+   * - 10
+     - above the low tap, below the high tap
+     - RFOUT within -5 to +2 dBm
+   * - 11
+     - above both taps
+     - RFOUT above +2 dBm
+
+7.3 Readings of the whole macro
+-------------------------------
+
+The macro testbench drives three steps at each corner, aimed at -11 and
+-1.5 dBm at RFOUT and at full drive, 3 dB above the typical input P1dB, and
+reads FLAG at each with TCLK at 1 GHz. The table gives the output power and
+the code that the run read at each step.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: steps
+   :end-before: .. part: area
+
+The co-simulated test logic draws no supply current in the simulation. Its
+supply is estimated at about 0.2 mA from VDD with TCLK at 1 GHz, which the
+supply power row does not contain.
+
+8. Area
+=======
+
+The drawn cells and the drawn core have the areas below, from signoff's
+layout figures of the run and the outline of the core that the layout
+script drew for it. The macro outline is an estimate, because the coils
+are not drawn.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: area
+   :end-before: .. part: coils
+
+The macro outline is estimated from the spiral inductance of each coil in
+``cells/amplifier.spice``. A coil whose inductance is all connecting wire
+needs no area beyond the wire that the floorplan already allows for. Each
+spiral is taken as one circular turn of 5 um wide TopMetal2, whose
+inductance is mu0 R (ln(8R/a) - 2) with an equivalent wire radius a of a
+quarter of the width, and is given 20 um of clearance on every side. The
+coils are placed in one row along the long side of the core, so the
+outline is the wider of the core and the row, and as tall as the core plus
+the largest coil footprint. Pads and seal ring are not included. The loop
+diameters used are given below.
+
+.. include:: datasheet_results.rst
+   :start-after: .. part: coils
+   :end-before: .. part: end
+
+The drawn core is shown below, with the driver on the left, the bias
+generator in the middle and the output stage on the right.
+
+.. image:: layout_core.png
+   :width: 100%
+
+9. Typical performance curves
+=============================
+
+The plots are made by ``make plots``, which runs the sparams, detector and
+compression testbenches at the four corners through ``signoff sim`` and
+draws them with ``doc/plots.py``. Each plot names the command and the
+commit that made it in its caption, so the plots can come from a later
+commit than the tables of section 5.
+
+The small-signal gain and the input match over frequency are shown below,
+with the band of 59 to 62 GHz shaded and the limits drawn across it.
+
+.. image:: plot_sparams.png
+   :width: 100%
+
+Output power and power-added efficiency against available input power at
+60.5 GHz are shown below. Every thermally held level of the compression
+testbench is drawn, and a cross marks the output P1dB. The PAE counts the
+VCC current of both RF stages. The model's sweep is drawn on the same axes
+once it exists, and the caption says when it is not drawn.
+
+.. image:: plot_compression.png
+   :width: 100%
+
+The detector reading V(DET_P) - V(DET_N) against output power at each
+corner is shown below, with the window edges of -5 and +2 dBm and the
+output power at which each corner's tap voltages cross its reading.
+
+.. image:: plot_detector.png
+   :width: 80%

@@ -187,26 +187,54 @@ rest stands in `signoff/pending`.
 
 ## 4. Use
 
-Two commands cover the daily work. The first simulates the whole macro at
-the typical corner, test logic included, and prints its figures. The
-second runs every test: the measurement code's unit tests, the test logic
-bench, the layout script and `signoff run` on each configuration in
-`signoff/`, then prints the open items.
+Three commands cover the daily work. The first is a quick look at the
+S-parameter bench at typical, with the gain, the input match and K against
+their limits. The second simulates the whole macro at the typical corner,
+test logic included, and prints each of its rows with its limit and
+signoff's status. The third runs every test: the measurement code's unit
+tests, the test logic bench, the layout script and `signoff run` on each
+configuration in `signoff/`, then prints the open items.
 
 ```
+make quick
 make sim
 make test
 ```
+
+`make quick` and `make sim` print the table that `signoff sim` leaves in
+`build/signoff/caepa60.sim.BENCH/spec/table.md`, and keep the rest of its
+output, every figure of every run, in a log under `build/sim/` whose path
+they print. A long run prints the elapsed time and the finished runs every
+minute, since ngspice prints no progress in batch mode. `signoff sim` exits
+with 1 both for a missed row and for a failed simulation, which leaves its
+rows not measured. Both commands therefore read the table and exit non-zero
+only for a failed simulation. A missed row is printed as missed and does not
+stop them, because `make test` is the sign-off.
+
+The times below were measured on the eight-core machine while other runs
+shared it.
+
+| Command | Wall time | CPU time |
+|---|---|---|
+| `make quick` | QUICK_WALL | QUICK_CPU |
+| `make sim` | SIM_WALL | SIM_CPU |
+| `make plots` | PLOTS_WALL | PLOTS_CPU |
+| `make test` in `bash .ci/run` | 41 min | 259 min (section 3) |
 
 The other targets are listed below.
 
 | Target | What it does |
 |---|---|
 | `make bench B=compression C=slow_hot` | one bench at one corner (any bench of `signoff/caepa60.toml`) |
+| `make plots` | sparams, detector and compression benches at the four corners, two simulations at a time, then the datasheet plots `doc/plot_*.png`. It stops while the model's sweeps `doc/model/pout_CORNER.csv` are missing, and `PLOT_OPTIONS=--no-model` draws without the model |
 | `make layout` | draws the driver, output stage and bias generator into `build/layout/` |
 | `make layout-pictures` | the same, and the pictures `doc/layout_*.png` |
 | `make detector-table` | remakes `benches/detector_table.csv` at typical |
 | `make crossings` | sparams, compression and detector benches at the crossed corners of `benches/crossings.toml`, into `doc/crossings.txt` |
+
+The datasheet's tables are remade from the folder of a whole run with
+`python3 doc/results.py build/signoff --datasheet --run "WORDS THAT NAME THE RUN" > doc/datasheet_results.rst`,
+which needs the klayout module for the core outline.
 
 `.ci/run` installs the Python packages, checks the tools and runs
 `make test`.
@@ -235,9 +263,9 @@ stands in `signoff/pending` with its reason; `make test` prints that list.
 |---|---|
 | `cells/` | one subcircuit a file: driver, output, bias, detector, comparator, threshold, coil, the RF chain (amplifier) and the top level (caepa60) |
 | `layout/` | the klayout.db script that draws the core |
-| `benches/` | ngspice decks, their post scripts, the crossed corners and the thermal coupling deck |
+| `benches/` | ngspice decks, their post scripts, the crossed corners, the thermal coupling deck and the summary script of `make quick`, `make sim` and `make plots` |
 | `measure/` | reductions used by the post scripts: S-parameters, compression, efficiency, settling, detector table, window codes |
 | `rtl/` | test logic in SystemVerilog and its self-checking bench |
 | `signoff/` | sign-off configurations, locked limits and the open items |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review, design notes, results generator, layout pictures and design-run records |
+| `doc/` | datasheet and its generated tables, design review, design notes, results and plot generators, layout pictures, plots and design-run records |
