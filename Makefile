@@ -64,8 +64,8 @@ build/layout/core.gds: layout/draw_core.py
 	@PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py > /dev/null
 
 # Datasheet plots, from the run folders of three benches at the four
-# corners, two simulations at a time. The compression plot needs the
-# model's sweeps in doc/model and stops without them.
+# corners, two simulations at a time. The plots stop before drawing while
+# the model's sweeps in doc/model are missing.
 PLOT_CORNERS := tt,slow_hot,slow_cold,fast_cold
 PLOT_OPTIONS ?=
 

@@ -20,7 +20,6 @@ from measure.errors import MeasureError
 CORNERS      = ("tt", "slow_hot", "slow_cold", "fast_cold")
 COLOURS      = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple",
                 "fast_cold": "tab:green"}
-BENCHES      = ("sparams", "compression", "detector")
 MODEL_HEADER = ["pin_dbm", "pout_dbm", "gain_db", "pae_pct"]
 BAND_GHZ     = (59.0, 62.0)
 GAIN_MIN_DB  = 10.0
@@ -177,7 +176,7 @@ def finish(figure, text, out):
     lines = textwrap.wrap(text, int(figure.get_figwidth() * 14))
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.3", ha="left", va="bottom")
     figure.tight_layout(rect=(0, 0.01 + 0.1 * len(lines) / figure.get_figheight(), 1, 1))
-    figure.savefig(out, dpi=DPI)
+    figure.savefig(out, dpi=DPI, pil_kwargs={"optimize": True})
 
 
 def plot_sparams(root, whole, made, out):
@@ -203,7 +202,7 @@ def plot_sparams(root, whole, made, out):
     plt.close(figure)
 
 
-def plot_compression(root, whole, made, out, model):
+def plot_compression(root, whole, made, out, curves):
     import matplotlib.pyplot as plt
 
     figure, (power, efficiency) = plt.subplots(1, 2, figsize=(9, 3.6))
@@ -215,7 +214,7 @@ def plot_compression(root, whole, made, out, model):
         pin, pout, pae = pin[1:], pout[1:], pae[1:]
         p1db_out, p1db_in = need(read_figures(folder / "post.log"),
                                  ["p1db_dbm", "p1db_input_dbm"], folder / "post.log")
-        curve = read_model(Path(model) / f"pout_{corner}.csv") if model else None
+        curve = curves.get(corner)
         colour = COLOURS[corner]
         power.plot(pin, pout, "o-", color=colour, markersize=3, label=corner)
         power.plot(p1db_in, p1db_out, "x", color=colour, markersize=8)
@@ -233,7 +232,7 @@ def plot_compression(root, whole, made, out, model):
         axes.grid(alpha=0.3)
     power.legend(fontsize=7, loc="lower right")
     efficiency.legend(fontsize=7, loc="upper left")
-    kind = ("dots: transistor levels, x: P1dB, dashed: model" if model
+    kind = ("dots: transistor levels, x: P1dB, dashed: model" if curves
             else "dots: transistor levels, x: P1dB, no model curve drawn")
     figure.suptitle(f"Output power and PAE at 60.5 GHz ({kind})", fontsize=10)
     finish(figure, made, out)
@@ -289,15 +288,18 @@ def main(argv=None):
 
 
 def plot_all(args, argv):
-    made_by = (args.made_by or "python3 " + " ".join(["doc/plots.py"] + (argv or sys.argv[1:]))).strip()
-    made = f"made by {made_by} at commit {provenance(args.runs)}"
-    model = None if args.no_model else args.model
+    # every model sweep is read first, so a missing one stops before any plot
+    curves = {} if args.no_model else {
+        corner: read_model(Path(args.model) / f"pout_{corner}.csv") for corner in CORNERS}
+
+    command = "python3 " + " ".join(["doc/plots.py"] + (argv or sys.argv[1:]))
+    made = f"made by {(args.made_by or command).strip()} at commit {provenance(args.runs)}"
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
     plot_sparams(args.runs, args.whole, made, out / "plot_sparams.png")
     plot_detector(args.runs, args.whole, made, out / "plot_detector.png")
-    plot_compression(args.runs, args.whole, made, out / "plot_compression.png", model)
+    plot_compression(args.runs, args.whole, made, out / "plot_compression.png", curves)
     for name in ("plot_sparams.png", "plot_detector.png", "plot_compression.png"):
         print(f"{out / name}: {(out / name).stat().st_size // 1024} kB")
     return 0

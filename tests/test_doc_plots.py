@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from doc.plots import (PlotError, compression_levels, detector_curve, read_figures, read_model,
-                       run_folder, sparams_curves)
+from doc.plots import (PlotError, compression_levels, detector_curve, main, read_figures,
+                       read_model, run_folder, sparams_curves)
 from measure.errors import MeasureError
 
 CASES = Path(__file__).parent / "cases" / "plots"
@@ -172,3 +172,14 @@ def test_model_garbled_fails(tmp_path, edit):
 
     with pytest.raises(PlotError):
         read_model(path)
+
+
+def test_missing_model_stops_before_any_plot(tmp_path, capsys):
+    model = tmp_path / "model"
+    model.mkdir()
+    (model / "pout_tt.csv").write_text((CASES / "model" / "pout_tt.csv").read_text())
+    out = tmp_path / "out"
+
+    assert main(["--runs", str(tmp_path), "--model", str(model), "--out", str(out)]) == 1
+    assert "pout_slow_hot.csv" in capsys.readouterr().err
+    assert not out.exists()

@@ -216,8 +216,8 @@ shared it.
 
 | Command | Wall time | CPU time |
 |---|---|---|
-| `make quick` | QUICK_WALL | QUICK_CPU |
-| `make sim` | SIM_WALL | SIM_CPU |
+| `make quick` | 12 s | 10 s |
+| `make sim` | 12.4 min | 11.7 min |
 | `make plots` | PLOTS_WALL | PLOTS_CPU |
 | `make test` in `bash .ci/run` | 41 min | 259 min (section 3) |
 
