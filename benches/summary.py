@@ -112,20 +112,36 @@ def format_table(table, names, shown=None, where=False):
 # Progress
 # ----------------------------------------------------------------------------
 
-def finished_runs(log, bench):
-    """Runs that signoff has reported, from its lines 'BENCH RUN: ...'."""
-    if not log.exists():
-        return []
-    pattern = re.compile(rf"^{re.escape(bench)} (\S+): ")
-    return [match.group(1) for match in map(pattern.match, log.read_text().splitlines())
-            if match]
+def live_commands():
+    """Command lines of the processes now running."""
+    commands = []
+    for path in Path("/proc").glob("[0-9]*/cmdline"):
+        try:
+            commands.append(path.read_bytes().replace(b"\0", b" ").decode(errors="replace"))
+        except OSError:
+            continue
+    return commands
 
 
-def started_runs(folder, since):
+def run_states(folder, since, commands):
+    """Finished and running runs of one bench.
+
+    signoff prints its line for each run only when it exits, because its
+    output is not a terminal, so a run counts as running while a process
+    holds its deck and as finished once it has a log and no such process.
+    """
+    finished, running = [], []
     if not folder.is_dir():
-        return []
-    return sorted(run.name for run in folder.iterdir()
-                  if (run / "run.sp").exists() and run.stat().st_mtime >= since)
+        return finished, running
+    for run in sorted(folder.iterdir()):
+        deck = run / "run.sp"
+        if not deck.exists() or run.stat().st_mtime < since:
+            continue
+        if any(str(deck.resolve()) in command for command in commands):
+            running.append(run.name)
+        elif (run / "run.log").exists():
+            finished.append(run.name)
+    return finished, running
 
 
 def minutes(seconds):
@@ -165,11 +181,9 @@ def main(argv=None):
             time.sleep(1)
             if time.time() >= next_report:
                 next_report += args.every
-                done = finished_runs(log, args.bench)
-                running = [run for run in started_runs(out / "spec" / args.bench, start)
-                           if run not in done]
+                done, running = run_states(out / "spec" / args.bench, start, live_commands())
                 print(f"  {minutes(time.time() - start)} elapsed, {args.bench} finished: "
-                      f"{', '.join(done) or 'none'}, running: {', '.join(running) or 'none'}",
+                      f"{', '.join(done) or 'none'}; running: {', '.join(running) or 'none'}",
                       flush=True)
     status = process.returncode
     print(f"signoff sim exited with {status} after {minutes(time.time() - start)}")

@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_benches_summary.py  reading and printing signoff's table
 # ----------------------------------------------------------------------------
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
-from benches.summary import (SummaryError, config_rows, finished_runs, format_table, name_rows,
-                             read_table, split_cells, verdict)
+from benches.summary import (SummaryError, config_rows, format_table, live_commands, name_rows,
+                             read_table, run_states, split_cells, verdict)
 
 CASES = Path(__file__).parent / "cases" / "summary"
 
@@ -117,12 +120,25 @@ def test_selection_still_prints_rows_not_met():
     assert "not measured" in lines[3]
 
 
-def test_finished_runs_from_log(tmp_path):
-    log = tmp_path / "macro_tt.log"
-    log.write_text("macro tt: gain_db=17.3, m_s=0.026\n"
-                   "compression tt: p1db_dbm=6.3\n"
-                   "macro slow_hot: ngspice: Error: no such vector; see run.log\n"
-                   "row function, met on the schematic: 17.3 dB (at least 10) at tt\n")
+def test_run_states_from_folders_and_processes(tmp_path):
+    for name, files in (("tt", ["run.sp", "run.log"]), ("slow_hot", ["run.sp", "run.log"]),
+                        ("fast_cold", ["run.sp"]), ("notes", [])):
+        (tmp_path / name).mkdir()
+        for file in files:
+            (tmp_path / name / file).write_text("")
+    deck = str((tmp_path / "slow_hot" / "run.sp").resolve())
 
-    assert finished_runs(log, "macro") == ["tt", "slow_hot"]
-    assert finished_runs(tmp_path / "none.log", "macro") == []
+    assert run_states(tmp_path, 0, [f"ngspice -b {deck}"]) == (["tt"], ["slow_hot"])
+    assert run_states(tmp_path, 0, []) == (["slow_hot", "tt"], [])
+    assert run_states(tmp_path, time.time() + 60, []) == ([], [])
+    assert run_states(tmp_path / "none", 0, []) == ([], [])
+
+
+def test_live_commands_see_a_child(tmp_path):
+    marker = str(tmp_path / "marker" / "run.sp")
+    child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(30)", marker])
+    try:
+        assert any(marker in command for command in live_commands())
+    finally:
+        child.kill()
+        child.wait()
