@@ -73,7 +73,7 @@ plots: rtl-cosim build/layout/core.gds
 	@for bench in sparams detector compression; do \
 	    $(PYTHON) benches/summary.py $$bench --corner $(PLOT_CORNERS) --jobs 2 || exit 1; \
 	done
-	$(PYTHON) doc/plots.py --made-by "make plots $(PLOT_OPTIONS)" $(PLOT_OPTIONS)
+	$(PYTHON) doc/plots.py --made-by "make plots$(if $(PLOT_OPTIONS), PLOT_OPTIONS=$(PLOT_OPTIONS))" $(PLOT_OPTIONS)
 
 # One bench at one corner, for example make bench B=compression C=slow_hot
 B ?= sparams

@@ -140,25 +140,25 @@ come up in any order and with IREF before or after them.
      - tt, slow_hot, slow_cold, fast_cold
    * - Reference current IREF
      - 100 uA, with 100 kohm across the source
-     - every corner
+     - all
    * - RF source and load
      - 50 ohm at RFIN and RFOUT
-     - every corner
+     - all
    * - Carrier
      - 59 to 62 GHz, 60.5 GHz for large-signal figures
-     - every corner
+     - all
    * - Supply feed in the testbenches
      - 0.5 nH and 0.1 ohm in series with each supply
-     - every corner
+     - all
    * - TCLK and TEST_EN in the testbenches
      - 100 ps edges through 50 ohm
-     - every corner
+     - all
 
 The corners combine process, supply and temperature as follows: tt is
 typical at 1.2 V and 27 C, slow_hot is ss at 1.08 V and 105 C, slow_cold is
 ss at 1.08 V and -40 C, and fast_cold is ff at 1.32 V and -40 C. The row
 for the output HBT's peak collector-emitter voltage runs at VCC of 1.32 V
-at every corner, and one row of the detector window sweeps VDD alone at
+at all four corners, and one row of the detector window sweeps VDD alone at
 typical.
 
 5. Electrical characteristics
@@ -169,7 +169,7 @@ typical.
 
 The figures of sections 5 to 8 come from the whole sign-off run below. Its
 verdicts are those of ``signoff run`` on each configuration in
-``signoff/``. A verdict of OPEN means that every row that failed stands in
+``signoff/``. A verdict of OPEN means that each row that failed stands in
 ``signoff/pending`` with its reason.
 
 .. include:: datasheet_results.rst
@@ -196,11 +196,11 @@ cells that the run's benches simulated.
    * - schematic
      - The bench holds no drawn cell.
    * - RTL (Icarus)
-     - The test logic's own testbench in Icarus Verilog.
+     - The testbench of the test logic in Icarus Verilog.
    * - model
      - The real-number model of gain, AM-AM compression and the detector law.
 
-Signoff's own values file marks every figure of ``signoff/caepa60.toml`` as
+The values file of signoff marks all figures of ``signoff/caepa60.toml`` as
 schematic, because part of each netlist is a schematic. The Source column
 gives the finer mark.
 
@@ -221,7 +221,7 @@ met. A row with no figure yet says so in its status.
 5.4 Drawn cells
 ---------------
 
-Each drawn cell is also judged alone in a configuration of its own, with
+Each drawn cell is also judged alone in a separate configuration, with
 zero DRC errors, an LVS match and one row simulated on its extracted layout.
 The table gives those rows.
 
@@ -337,7 +337,7 @@ The macro outline is estimated from the spiral inductance of each coil in
 needs no area beyond the wire that the floorplan already allows for. Each
 spiral is taken as one circular turn of 5 um wide TopMetal2, whose
 inductance is mu0 R (ln(8R/a) - 2) with an equivalent wire radius a of a
-quarter of the width, and is given 20 um of clearance on every side. The
+quarter of the width, and is given 20 um of clearance on each side. The
 coils are placed in one row along the long side of the core, so the
 outline is the wider of the core and the row, and as tall as the core plus
 the largest coil footprint. Pads and seal ring are not included. The loop
@@ -369,9 +369,10 @@ with the band of 59 to 62 GHz shaded and the limits drawn across it.
    :width: 100%
 
 Output power and power-added efficiency against available input power at
-60.5 GHz are shown below. Every thermally held level of the compression
-testbench is drawn, and a cross marks the output P1dB. The PAE counts the
-VCC current of both RF stages. The model's sweep is drawn on the same axes
+60.5 GHz are shown below. The detector levels and the thermally settled
+levels of the compression testbench are drawn, and a cross marks the output
+P1dB. The short scan levels and the small-signal level, about 30 dB lower,
+are left out. The PAE counts the VCC current of both RF stages. The model's sweep is drawn on the same axes
 once it exists, and the caption says when it is not drawn.
 
 .. image:: plot_compression.png

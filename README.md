@@ -216,9 +216,9 @@ shared it.
 
 | Command | Wall time | CPU time |
 |---|---|---|
-| `make quick` | 12 s | 10 s |
-| `make sim` | 12.4 min | 11.7 min |
-| `make plots` | PLOTS_WALL | PLOTS_CPU |
+| `make quick` | 10 s | 10 s |
+| `make sim` | 11.6 min | 11.3 min |
+| `make plots` | 42 min | 79 min |
 | `make test` in `bash .ci/run` | 41 min | 259 min (section 3) |
 
 The other targets are listed below.
