@@ -6,8 +6,9 @@ CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   := python3
 
 include rtl/rtl.mk
+include model/model.mk
 
-.PHONY: all test pytest signoff pending sim bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv clean
+.PHONY: all test pytest signoff pending sim bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv model-params model-sweeps clean
 
 all: rtl-cosim
 

@@ -1,0 +1,1 @@
+// written by hand: no parameter at all
