@@ -15,8 +15,10 @@ from measure.errors import MeasureError
 
 SENTINEL      = 1e29            # the decks' value for a failed meas
 CARRIER_HZ    = 60.5e9
-SMALL_DB      = -31.0           # small-signal level, under the chain's output
-BLOCK_DB      = [-6.0] + list(np.arange(-4.0, 12.5, 1.0))  # output the chain would give uncompressed
+# Block levels are set as the output that the chain would give if it were
+# linear; the level at -6 only brings the sweep up to the first read one.
+SMALL_DB      = -31.0
+BLOCK_DB      = [-6.0] + list(np.arange(-4.0, 12.5, 1.0))
 DETECTOR_DBM  = np.arange(-12.0, 10.0, 3.0)                 # at RFOUT
 DETECTOR_TAU  = 4e-9            # slowest DET pin settling, at slow_hot
 FIRST_HOLD    = 10e-9           # detector steps
@@ -42,7 +44,8 @@ class BenchError(MeasureError):
 
 def run(command, log, cwd):
     with open(log, "w") as stream:
-        status = subprocess.run(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=cwd, stdout=stream,
+                                stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise BenchError(f"{' '.join(command)} exited with {status}, see {log}")
 
@@ -164,8 +167,9 @@ def main():
     columns = ("pin_dbm", "t_end", "drv_sin", "drv_cos", "in_sin", "in_cos", "cur_sin", "cur_cos",
                "out_sin", "out_cos", "drv_dc", "out_dc", "driver_ac", "output_ac")
     blocks = waveform.read_wrdata(run_dir / "model_blocks.txt", columns)
-    if (np.abs(blocks["drv_dc"]) >= SENTINEL).any() or (np.abs(blocks["out_dc"]) >= SENTINEL).any():
-        raise BenchError("a current meas failed in the deck")
+    for name in ("drv_dc", "out_dc"):
+        if (np.abs(blocks[name]) >= SENTINEL).any():
+            raise BenchError(f"a meas of {name} failed in the deck")
     if not np.allclose(blocks["pin_dbm"], levels, atol=1e-3):
         raise BenchError("the block sweep did not reach every level")
     check_times(blocks["t_end"], BLOCK_HOLD, BLOCK_HOLD, "block sweep")
@@ -200,16 +204,19 @@ def main():
     for k in range(levels.size):
         print(f"# block level {levels[k]:+7.2f} dBm: interstage {v_interstage[k]:.4f} V, "
               f"output stage in {v_input[k]:.4f} V out {v_output[k]:.4f} V, "
-              f"input {z_input[k].real:.2f}{z_input[k].imag:+.2f}j ohm, shift {shift_db[k]:+.3f} dB, "
-              f"driver {1e3 * blocks['drv_dc'][k]:.2f} mA, output {1e3 * blocks['out_dc'][k]:.2f} mA")
+              f"input {z_input[k].real:.2f}{z_input[k].imag:+.2f}j ohm, "
+              f"shift {shift_db[k]:+.3f} dB, driver {1e3 * blocks['drv_dc'][k]:.2f} mA, "
+              f"output {1e3 * blocks['out_dc'][k]:.2f} mA")
 
     params.update({
-        "g_drv": driver_gain.gain, "f1_drv": driver_gain.centres[0], "q1_drv": driver_gain.qualities[0],
+        "g_drv": driver_gain.gain,
+        "f1_drv": driver_gain.centres[0], "q1_drv": driver_gain.qualities[0],
         "f2_drv": driver_gain.centres[1], "q2_drv": driver_gain.qualities[1],
         "a_drv": driver_law.a, "vsat_drv": driver_law.vsat, "p_drv": driver_law.p,
         "iq_drv": driver_supply.iq, "di_drv": driver_supply.di, "vk_drv": driver_supply.vk,
         "m_drv": driver_supply.m,
-        "g_out": output_gain.gain, "f1_out": output_gain.centres[0], "q1_out": output_gain.qualities[0],
+        "g_out": output_gain.gain,
+        "f1_out": output_gain.centres[0], "q1_out": output_gain.qualities[0],
         "a_out": output_law.a, "vsat_out": output_law.vsat, "p_out": output_law.p,
         "iq_out": output_supply.iq, "di_out": output_supply.di, "vk_out": output_supply.vk,
         "m_out": output_supply.m,
@@ -229,7 +236,8 @@ def main():
     drive = "vamp  amp 0 pwl(" + "\n+ ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
     stop = FIRST_HOLD + (count - 1) * HOLD
     ngspice(deck(root / "benches/model_detector.sp", run_dir, "model_detector.sp",
-                 "\n".join(f".include {path}" for path in (header, netlist, root / "benches/fixture.inc")),
+                 "\n".join(f".include {path}"
+                           for path in (header, netlist, root / "benches/fixture.inc")),
                  DRIVE=drive, COUNT=count, STOP=f"{stop:.6g}", HOLD_FIRST=f"{FIRST_HOLD:.6g}",
                  HOLD=f"{HOLD:.6g}"), run_dir)
     detector = waveform.read_wrdata(run_dir / "model_detector.txt",
@@ -244,9 +252,11 @@ def main():
                             detector["det_first"], detector["det_prev"], detector["det_last"],
                             detector["spacing"])])
     law = model_fit.fit_detector(pout_detector, reading)
-    for power, value in zip(pout_detector, reading):
-        print(f"# detector at {power:+.2f} dBm: {1e3 * value:.2f} mV settled, law "
-              f"{1e3 * model_fit.detector_reading(np.sqrt(0.1 * 10 ** (power / 10)), law.r0, law.c, law.nvt):.2f} mV")
+    fitted = model_fit.detector_reading(np.sqrt(0.1 * 10 ** (pout_detector / 10)),
+                                        law.r0, law.c, law.nvt)
+    for power, value, expected in zip(pout_detector, reading, fitted):
+        print(f"# detector at {power:+.2f} dBm: {1e3 * value:.2f} mV settled, "
+              f"law {1e3 * expected:.2f} mV")
     params.update({"r0_det": law.r0, "c_det": law.c, "nvt_det": law.nvt,
                    "tap_low": float(detector["tap_low"][0]),
                    "tap_high": float(detector["tap_high"][0]), "vcc": vcc})
@@ -292,16 +302,18 @@ def main():
     check_times(chain["t_end"][used] - CHAIN_HOLDS[0], CHAIN_HOLDS[1], CHAIN_HOLDS[1], "reference")
     order = np.argsort(chain["pin_dbm"][used])
     pin_chain = chain["pin_dbm"][used][order]
-    pout_chain = waveform.power_dbm(amplitude(chain["sin_last"][used], chain["cos_last"][used]))[order]
-    pout_prev = waveform.power_dbm(amplitude(chain["sin_prev"][used], chain["cos_prev"][used]))[order]
+    pout_chain = waveform.power_dbm(
+        amplitude(chain["sin_last"][used], chain["cos_last"][used]))[order]
+    pout_prev = waveform.power_dbm(
+        amplitude(chain["sin_prev"][used], chain["cos_prev"][used]))[order]
     chain_gain = float(chain["gain_ref"][0])
     reference = compression.p1db_referred(pin_chain, pout_chain, chain_gain)
     tau = compression.thermal_tau(OUTPUT_NX)
     drift = max(abs(compression.remaining_drift(previous, last, chain["spacing"][0], tau))
                 for previous, last in zip(pout_prev, pout_chain))
     for level, power, before in zip(pin_chain, pout_chain, pout_prev):
-        print(f"# reference {level:+7.2f} dBm in: {power:+7.3f} dBm out, gain {power - level:.3f} dB, "
-              f"{power - before:+.4f} dB over the last window")
+        print(f"# reference {level:+7.2f} dBm in: {power:+7.3f} dBm out, "
+              f"gain {power - level:.3f} dB, {power - before:+.4f} dB over the last window")
     if drift > DRIFT_DB:
         raise BenchError(f"a reference level has {drift:.3f} dB still to drift, "
                          f"at most {DRIFT_DB} dB allowed")
@@ -333,7 +345,7 @@ def main():
     print(f"p1db_model_dbm = {model_point.pout_dbm:.4f}")
     print(f"p1db_dbm = {reference.pout_dbm:.4f}")
     print(f"p1db_error_db = {abs(model_point.pout_dbm - reference.pout_dbm):.4f}")
-    usage = (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.3f}")
 
 

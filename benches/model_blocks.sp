@@ -14,8 +14,8 @@ caepa60 model blocks, AM-AM and supply current of the driver and the output stag
 * stages share the bias generator and the supply, as in the macro, and
 * couple through them by about 0.5 %. The output stage is therefore driven
 * in the phase that the driver would give it, in the transient and in the
-* AC analysis alike: in phase with the driver, each stage's gain read
-* 0.05 dB off.
+* AC analysis alike: driven in phase with the driver instead, the driver's
+* AC gain read 0.09 dB high at tt.
 *
 * Each level is held 0.6 ns and read over its last 12 cycles: a 1 dB step
 * settles within 0.01 dB by then. The levels climb in 1 dB steps, so the
