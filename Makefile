@@ -8,7 +8,7 @@ PYTHON   := python3
 include rtl/rtl.mk
 include model/model.mk
 
-.PHONY: all test pytest signoff pending sim quick plots bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv model-params model-sweeps clean
+.PHONY: all test pytest signoff pending sim quick plots bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv model-params model-sweeps model-sweeps-rebuilt clean
 
 all: rtl-cosim
 
@@ -24,7 +24,7 @@ test: pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl-cosim layout build/detector_table.csv
+signoff: rtl-cosim layout build/detector_table.csv model-sweeps-rebuilt
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
