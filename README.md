@@ -185,7 +185,51 @@ trapezoidal rule in the macro and detector benches, and a looser step
 control in the macro bench (design notes, "CPU time of a whole run"). The
 rest stands in `signoff/pending`.
 
-## 4. Use
+## 4. Real-number model
+
+The real-number model `model/caepa60_model.sv` describes the macro by the
+equations below, with amplitudes in peak volts at 60.5 GHz or at the given
+frequency. The model bench fits its parameters at each corner from block
+runs of the same netlist that the other benches simulate: the driver and the
+output stage apart, each between networks that match its neighbour's
+impedance at 60.5, 121 and 181.5 GHz, and the detector with the threshold
+string and the comparator alone. It then runs the model in Icarus and the
+RF chain on transistors at 1 dB levels around the model's P1dB, each held
+3 ns, and prints the difference of the two P1dB values referred to the AC
+gain (model_agreement, at most 0.5 dB).
+
+| Part | Equation |
+|---|---|
+| Stage gain | \|H(f)\| = g / prod sqrt(1 + q_i^2 (f/f_i - f_i/f)^2), two resonances for the driver, one for the output stage |
+| AM-AM | x = \|H(f)\| v_in (1 + a v_in), v_out = x / (1 + (x/vsat)^(2p))^(1/(2p)) |
+| Interstage | v = v_drv 10^(l(v)/20), l(v) = lmax u^n / (1 + u^n), u = v/vl |
+| Supply current | i = iq + di u^m / (1 + u^m), u = v_in/vk |
+| Detector | reading = r0 + nvt ln I0(c v_out / nvt) |
+| Window | the comparator sets CMP from the reading against tap_low or tap_high, and `rtl/caepa60_test.sv` gives FLAG |
+
+The driver's input is the EMF of the 50 ohm source, and PAE counts the VCC
+supply of both stages. `make model-params` (after `make layout`) runs the
+model bench at the four corners and copies its parameter files to
+`model/params/`. `make model-sweeps` writes `doc/model/` from them: output
+power, gain and PAE from -30 to +5 dBm in 0.25 dB steps, gain from 50 to
+70 GHz, and at tt the reading and FLAG from -10 to +8 dBm in 0.1 dB steps.
+Above the block runs' highest drive (about -5 dBm in at tt) the power sweep
+extrapolates the fitted laws. The table below gives the model bench's
+figures from `make model-params` at commit 60e2770.
+
+| Corner | Model P1dB (dBm) | Transistors (dBm) | Difference (dB) | CPU (min) |
+|---|---|---|---|---|
+| tt | 6.20 | 6.26 | 0.07 | 2.7 |
+| slow_hot | 3.42 | 3.30 | 0.12 | 2.7 |
+| slow_cold | 4.56 | 4.66 | 0.10 | 3.1 |
+| fast_cold | 8.21 | 8.27 | 0.06 | 3.2 |
+
+The transistor figures sit 0.04 to 0.09 dB from the compression bench's,
+because the model bench holds its own 1 dB levels. In the sweep at tt the
+low window edge falls between -5.3 and -5.2 dBm and the high edge between
++1.8 and +1.9 dBm.
+
+## 5. Use
 
 Three commands cover the daily work. The first is a quick look at the
 S-parameter bench at typical, with the gain, the input match and K against
@@ -230,6 +274,8 @@ The other targets are listed below.
 | `make layout` | draws the driver, output stage and bias generator into `build/layout/` |
 | `make layout-pictures` | the same, and the pictures `doc/layout_*.png` |
 | `make detector-table` | remakes `benches/detector_table.csv` at typical |
+| `make model-params` | the model bench at the four corners, its parameter files copied to `model/params/` |
+| `make model-sweeps` | the model's power, frequency and detector sweeps into `doc/model/`, from the committed parameter files |
 | `make crossings` | sparams, compression and detector benches at the crossed corners of `benches/crossings.toml`, into `doc/crossings.txt` |
 
 The datasheet's tables are remade from the folder of a whole run with
@@ -239,7 +285,7 @@ which needs the klayout module for the core outline.
 `.ci/run` installs the Python packages, checks the tools and runs
 `make test`.
 
-## 5. Tools
+## 6. Tools
 
 | Tool | Use |
 |---|---|
@@ -257,15 +303,16 @@ cell in a configuration of its own (`signoff/driver.toml`,
 A row not met yet, and every part of the specification not built yet,
 stands in `signoff/pending` with its reason; `make test` prints that list.
 
-## 6. Files
+## 7. Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: driver, output, bias, detector, comparator, threshold, coil, the RF chain (amplifier) and the top level (caepa60) |
 | `layout/` | the klayout.db script that draws the core |
 | `benches/` | ngspice decks, their post scripts, the crossed corners, the thermal coupling deck and the summary script of `make quick`, `make sim` and `make plots` |
-| `measure/` | reductions used by the post scripts: S-parameters, compression, efficiency, settling, detector table, window codes |
+| `measure/` | reductions used by the post scripts: S-parameters, compression, efficiency, settling, detector table, window codes, model fits |
+| `model/` | the real-number model, its sweep bench, the committed parameter files of each corner and `model.mk` |
 | `rtl/` | test logic in SystemVerilog and its self-checking bench |
 | `signoff/` | sign-off configurations, locked limits and the open items |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | datasheet and its generated tables, design review, design notes, results and plot generators, layout pictures, plots and design-run records |
+| `doc/` | datasheet and its generated tables, design review, design notes, results and plot generators, layout pictures, plots, the model's sweeps (`doc/model/`) and design-run records |
