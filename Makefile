@@ -6,8 +6,9 @@ CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   := python3
 
 include rtl/rtl.mk
+include flow/flow.mk
 
-.PHONY: all test pytest signoff pending sim bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv clean
+.PHONY: all test pytest signoff pending sim bench flow layout layout-pictures crossings crossings-% detector-table build/detector_table.csv clean
 
 all: rtl-cosim
 
