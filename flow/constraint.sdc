@@ -39,12 +39,16 @@ set_false_path -hold -from $async_inputs
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
-# TAP_SEL starts the two cycles in which the comparator settles on the new
-# tap. The macro bench co-simulates the logic with 0.2 ns from TCLK to its
-# outputs, and the tap_settle row leaves about 0.3 ns more at the slow
-# corners, so TAP_SEL must reach its pin within 0.5 ns of the TCLK pin.
+# TAP_SEL starts the three cycles in which the comparator settles on the high
+# tap. It must reach its pin within tap_sel_delay of the TCLK pin at both
+# corners, and the co-simulation model of the logic in the macro bench must
+# take that same figure as its output delay, so that the tap_settle row is
+# judged with the real delay.
 
-set_output_delay -max 0.5 -clock tclk [all_outputs]
+set tap_sel_delay 0.9
+
+set_output_delay -max [expr {$clk_period - $tap_sel_delay}] -clock tclk [get_ports tap_sel]
+set_output_delay -max 0.5 -clock tclk [get_ports {flag[*]}]
 set_output_delay -min 0.0 -clock tclk [all_outputs]
 
 # FLAG[1:0] is loaded only at the end of a 15-cycle reading, holds until

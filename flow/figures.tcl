@@ -40,6 +40,25 @@ foreach value [list $setup_worst $hold_worst] {
 }
 
 # ----------------------------------------------------------------------------
+# Output delays
+# ----------------------------------------------------------------------------
+# Latest arrival at each output pin for a TCLK edge at time zero, as timed
+# for setup, so it holds the outside buf_1 that drives TCLK, the clock tree,
+# the flop, the output buffer and the late derate. FLAG gives its slower bit.
+
+source [file join [file dirname [info script]] output_delay.tcl]
+
+set delays {}
+foreach corner $::env(CORNERS) {
+    set tap_sel_arrival [output_delay tap_sel $corner]
+    set flag_arrival    [output_delay {flag[0] flag[1]} $corner]
+    lappend lines [format "corner %-4s  TCLK to TAP_SEL %6.4f ns  TCLK to FLAG %6.4f ns" \
+                       $corner $tap_sel_arrival $flag_arrival]
+    lappend delays [format "tap_sel_delay_%s_ns = %.4f" $corner $tap_sel_arrival]
+    lappend delays [format "flag_delay_%s_ns = %.4f" $corner $flag_arrival]
+}
+
+# ----------------------------------------------------------------------------
 # Violations
 # ----------------------------------------------------------------------------
 # The detailed router writes its report at the end of every run, empty when
@@ -90,6 +109,7 @@ lappend lines [format "%d cells and %d fillers on a die of %.2f x %.2f um" \
 lappend lines "violations = [expr {$routing_drc + $antenna + $slew + $cap + $fanout}]"
 lappend lines [format "setup_slack_ns = %.4f" $setup_worst]
 lappend lines [format "hold_slack_ns = %.4f" $hold_worst]
+lappend lines {*}$delays
 
 set stream [open $figures_file w]
 puts $stream [join $lines "\n"]

@@ -49,6 +49,10 @@ grep -v " = " "$figures"
 figure "$figures" violations     '[0-9]+'
 figure "$figures" setup_slack_ns '-?[0-9]+\.[0-9]+'
 figure "$figures" hold_slack_ns  '-?[0-9]+\.[0-9]+'
+for corner in slow fast; do
+    figure "$figures" "tap_sel_delay_${corner}_ns" '[0-9]+\.[0-9]+'
+    figure "$figures" "flag_delay_${corner}_ns"    '[0-9]+\.[0-9]+'
+done
 
 # ----------------------------------------------------------------------------
 # Gate-level bench

@@ -15,19 +15,26 @@ module caepa60_test (
     // ------------------------------------------------------------------------
     // Reading schedule
     // ------------------------------------------------------------------------
-    // A sample reaches the tallies two cycles after the comparator was
-    // sampled, so each tap is selected three phases ahead of its first
-    // counted sample. The comparator then settles for two whole cycles on
-    // either tap, and the low tap of a reading is selected in the last phase
-    // of the one before.
+    // The first synchroniser stage takes the low-tap samples at the ends of
+    // phases 0 to 4 and the high-tap samples at the ends of phases 7 to 11.
+    // Each sample is counted at the end of the phase two later, inside the
+    // tally windows below.
+    //
+    // TAP_SEL moves on the edge that takes the last sample of the old tap,
+    // so the high tap settles for three cycles and the low tap for four.
+    // That sample still sees the old tap, because the new one reaches the
+    // first stage only after TAP_SEL's own clock-to-output delay, the tap
+    // switch and the comparator, well past that stage's hold time.
 
-    localparam logic [3:0] LAST_PHASE     = 4'd14;
-    localparam logic [3:0] LOW_FIRST      = 4'd2;
-    localparam logic [3:0] LOW_LAST       = 4'd6;
-    localparam logic [3:0] HIGH_FIRST     = 4'd9;
-    localparam logic [3:0] HIGH_LAST      = 4'd13;
-    localparam logic [3:0] HIGH_TAP_FIRST = 4'd6;
-    localparam logic [3:0] HIGH_TAP_LAST  = 4'd13;
+    localparam int RING           = 8;
+    localparam int LAST_PHASE     = 14;
+    localparam int CLEAR_PHASE    = 1;
+    localparam int LOW_FIRST      = 2;
+    localparam int LOW_LAST       = 6;
+    localparam int HIGH_FIRST     = 9;
+    localparam int HIGH_LAST      = 13;
+    localparam int HIGH_TAP_FIRST = 5;
+    localparam int HIGH_TAP_LAST  = 11;
 
     localparam logic [1:0] NO_RESULT  = 2'b00;
     localparam logic [1:0] BELOW      = 2'b01;
@@ -61,42 +68,79 @@ module caepa60_test (
     assign above = cmp_sync[1];
 
     // ------------------------------------------------------------------------
-    // Phase counter and tap select
+    // Phase ring
     // ------------------------------------------------------------------------
+    // Twisted ring of eight flops. Its feedback skips the all-zero code, so
+    // it counts 15 phases, and all-zero is phase 0 only after reset. Bit k
+    // is set from phase k + 1 to phase k + 8, counting phase 15 as phase 0,
+    // so any run of up to eight phases decodes from two bits. Only the reset
+    // brings a disturbed ring back to its count.
 
-    logic [3:0] phase;
-    logic [3:0] phase_next;
+    logic [RING-1:0] phase;
+    logic [RING-1:0] phase_next;
 
-    assign phase_next = (phase == LAST_PHASE) ? 4'd0 : phase + 4'd1;
+    assign phase_next = {phase[RING-2:0], ~(phase[RING-1] & phase[RING-2])};
 
     always_ff @(posedge tclk or negedge run)
-        if (!run) phase <= 4'd0;
+        if (!run) phase <= '0;
         else      phase <= phase_next;
 
+    // Run of phases first to last, both within 1 to 14
+    function automatic logic in_phases(input logic [RING-1:0] code,
+                                       input int first, input int last);
+        return (code[(first - 1) % RING] ^ (first > RING)) &
+               (code[last % RING] ^ (last < RING));
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Phase decodes and tap select
+    // ------------------------------------------------------------------------
+    // Decoded from the next phase, so each is a flop that is high exactly
+    // in its phases. The tallies are cleared in phase 1, not in the last
+    // phase with the FLAG load, so that each of the two decodes drives few
+    // loads.
+
+    logic low_window;
+    logic high_window;
+    logic last_phase;
+    logic clear_phase;
+
     always_ff @(posedge tclk or negedge run)
-        if (!run) tap_sel <= 1'b0;
-        else      tap_sel <= (phase_next >= HIGH_TAP_FIRST) &&
-                             (phase_next <= HIGH_TAP_LAST);
+        if (!run) begin
+            low_window  <= 1'b0;
+            high_window <= 1'b0;
+            last_phase  <= 1'b0;
+            clear_phase <= 1'b0;
+            tap_sel     <= 1'b0;
+        end else begin
+            low_window  <= in_phases(phase_next, LOW_FIRST, LOW_LAST);
+            high_window <= in_phases(phase_next, HIGH_FIRST, HIGH_LAST);
+            last_phase  <= in_phases(phase_next, LAST_PHASE, LAST_PHASE);
+            clear_phase <= in_phases(phase_next, CLEAR_PHASE, CLEAR_PHASE);
+            tap_sel     <= in_phases(phase_next, HIGH_TAP_FIRST, HIGH_TAP_LAST);
+        end
 
     // ------------------------------------------------------------------------
     // Sample tallies
     // ------------------------------------------------------------------------
+    // Thermometer counts: bit k is set once k + 1 high samples are in, so
+    // bit 2 is the three-of-five decision.
 
-    logic [2:0] low_count;
-    logic [2:0] high_count;
+    logic [2:0] low_tally;
+    logic [2:0] high_tally;
 
     always_ff @(posedge tclk or negedge run)
         if (!run) begin
-            low_count  <= 3'd0;
-            high_count <= 3'd0;
-        end else if (phase == LAST_PHASE) begin
-            low_count  <= 3'd0;
-            high_count <= 3'd0;
+            low_tally  <= 3'b000;
+            high_tally <= 3'b000;
+        end else if (clear_phase) begin
+            low_tally  <= 3'b000;
+            high_tally <= 3'b000;
         end else begin
-            if (phase >= LOW_FIRST && phase <= LOW_LAST)
-                low_count <= low_count + {2'b00, above};
-            if (phase >= HIGH_FIRST && phase <= HIGH_LAST)
-                high_count <= high_count + {2'b00, above};
+            if (low_window && above)
+                low_tally <= {low_tally[1:0], 1'b1};
+            if (high_window && above)
+                high_tally <= {high_tally[1:0], 1'b1};
         end
 
     // ------------------------------------------------------------------------
@@ -106,13 +150,13 @@ module caepa60_test (
     logic above_low;
     logic above_high;
 
-    assign above_low  = low_count  >= 3'd3;
-    assign above_high = high_count >= 3'd3;
+    assign above_low  = low_tally[2];
+    assign above_high = high_tally[2];
 
     always_ff @(posedge tclk or negedge run)
         if (!run)
             flag <= NO_RESULT;
-        else if (phase == LAST_PHASE)
+        else if (last_phase)
             case ({above_high, above_low})
                 2'b11:   flag <= ABOVE;
                 2'b01:   flag <= WITHIN;

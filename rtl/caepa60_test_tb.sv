@@ -14,6 +14,9 @@ module caepa60_test_tb;
     localparam int  SCRIPT_DELAY   = 300;      // ps after the edge
     localparam int  FIRST_RESULT   = 17;       // edges after the rise
     localparam int  READING        = 15;       // edges per reading
+    localparam int  LOW_SAMPLE     = 3;        // edges after the rise
+    localparam int  HIGH_SAMPLE    = 10;       // edges after the rise
+    localparam int  SAMPLES        = 5;        // per tap
     localparam int  WATCHDOG       = 20000;    // edges
     localparam real TAP_LOW        = 0.200;    // V
     localparam real TAP_HIGH       = 0.300;    // V
@@ -51,7 +54,6 @@ module caepa60_test_tb;
     int unknown_outputs = 0;
     int edge_count      = 0;
     int rise_edge       = 0;
-    int switch_edge     = 0;
     bit reset_seen      = 1'b0;
 
     always @(posedge tclk) begin
@@ -72,13 +74,42 @@ module caepa60_test_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Reading schedule
+    // ------------------------------------------------------------------------
+    // The logic samples the comparator on the 3rd to 7th edge after the rise
+    // of TEST_EN for the low tap and on the 10th to 14th for the high tap,
+    // and every 15 edges after that. The tap switches on the edge that takes
+    // the last sample of the old tap, the 7th and the 14th, in place of the
+    // 8th and the 16th. The comparator then settles for three cycles on the
+    // high tap and for four on the low tap, one and two more than before.
+
+    function automatic int sample_index(input int edges, input bit high_tap);
+        int first;
+        int place;
+
+        first = high_tap ? HIGH_SAMPLE : LOW_SAMPLE;
+        if (edges < first) return -1;
+        place = (edges - first) % READING;
+        return (place < SAMPLES) ? place : -1;
+    endfunction
+
+    function automatic bit expected_tap(input int edges);
+        int phase;
+
+        if (edges < 2) return 1'b0;
+        phase = (edges - 2) % READING;
+        return phase >= 5 && phase <= 11;
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Detector and comparator model
     // ------------------------------------------------------------------------
     // CLEAN compares the reading with the selected tap after CMP_DELAY.
     // SCRIPTED plays a fixed pattern over the five sampled edges of each tap
-    // and the opposite value on every other edge, so that a sample taken
-    // outside its window changes the result. NOISY gives a seeded random bit
-    // on every edge for a tap that equals the reading.
+    // and, on every other edge, the opposite of the selected tap's majority,
+    // so that a sample taken outside its window changes the result. NOISY
+    // gives a seeded random bit on every edge for a tap that equals the
+    // reading.
 
     typedef enum {CLEAN, SCRIPTED, NOISY} comparator_mode_t;
 
@@ -104,22 +135,21 @@ module caepa60_test_tb;
                 samples[4]) >= 3;
     endfunction
 
-    // A switch at one edge is seen here after the DUT's update of that edge
-    always @(tap_sel) switch_edge = edge_count;
-
+    // Each value is set for the next edge
     always @(posedge tclk) begin
-        int         offset;
-        logic [4:0] script;
-        real        tap;
+        int  low_index;
+        int  high_index;
+        real tap;
 
         #SCRIPT_DELAY;
-        offset = edge_count + 1 - switch_edge;
-        script = tap_sel ? high_script : low_script;
-        tap    = tap_sel ? tap_high : tap_low;
+        low_index  = sample_index(since_rise() + 1, 1'b0);
+        high_index = sample_index(since_rise() + 1, 1'b1);
+        tap        = tap_sel ? tap_high : tap_low;
 
         if (mode == SCRIPTED) begin
-            if (offset >= 2 && offset <= 6) cmp_edge = script[6 - offset];
-            else                            cmp_edge = !majority(script);
+            if (low_index >= 0)       cmp_edge = low_script[4 - low_index];
+            else if (high_index >= 0) cmp_edge = high_script[4 - high_index];
+            else cmp_edge = !majority(tap_sel ? high_script : low_script);
         end else if (mode == NOISY) begin
             if (reading == tap) cmp_edge = $random(noise_seed) & 1;
             else                cmp_edge = reading > tap;
@@ -129,9 +159,7 @@ module caepa60_test_tb;
     // ------------------------------------------------------------------------
     // Sample record for the noisy case
     // ------------------------------------------------------------------------
-    // The comparator is sampled on the second to sixth edge after its tap was
-    // selected. The expected code is formed when the high tap's fifth sample
-    // is taken.
+    // The expected code is formed when the high tap's fifth sample is taken.
 
     int         low_ones   = 0;
     int         high_ones  = 0;
@@ -148,13 +176,16 @@ module caepa60_test_tb;
     endfunction
 
     always @(posedge tclk) begin
-        int offset;
+        int low_index;
+        int high_index;
 
-        offset = edge_count - switch_edge;
-        if (test_en === 1'b1 && offset >= 2 && offset <= 6) begin
-            if (tap_sel) high_ones += (cmp === 1'b1);
-            else         low_ones  += (cmp === 1'b1);
-            if (tap_sel && offset == 6) begin
+        low_index  = sample_index(since_rise(), 1'b0);
+        high_index = sample_index(since_rise(), 1'b1);
+        if (test_en === 1'b1 && low_index >= 0)
+            low_ones += (cmp === 1'b1);
+        if (test_en === 1'b1 && high_index >= 0) begin
+            high_ones += (cmp === 1'b1);
+            if (high_index == SAMPLES - 1) begin
                 recorded  = code(low_ones >= 3, high_ones >= 3);
                 low_ones  = 0;
                 high_ones = 0;
@@ -165,14 +196,6 @@ module caepa60_test_tb;
     // ------------------------------------------------------------------------
     // Monitors
     // ------------------------------------------------------------------------
-
-    function automatic bit expected_tap(input int edges);
-        int phase;
-
-        if (edges < 2) return 1'b0;
-        phase = (edges - 2) % READING;
-        return phase >= 6 && phase <= 13;
-    endfunction
 
     // Checked 1 ps after the falling edge, so that a TEST_EN change on that
     // edge has reached the outputs
@@ -212,7 +235,6 @@ module caepa60_test_tb;
     task automatic raise_enable();
         test_en     = 1'b1;
         rise_edge   = edge_count;
-        switch_edge = edge_count + 1;
         low_ones    = 0;
         high_ones   = 0;
     endtask
