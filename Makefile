@@ -7,8 +7,9 @@ PYTHON   := python3
 
 include rtl/rtl.mk
 include model/model.mk
+include flow/flow.mk
 
-.PHONY: all test pytest signoff pending sim quick plots bench layout layout-pictures crossings crossings-% detector-table build/detector_table.csv model-params model-sweeps model-sweeps-rebuilt clean
+.PHONY: all test pytest signoff pending sim quick plots bench flow layout layout-pictures crossings crossings-% detector-table build/detector_table.csv model-params model-sweeps model-sweeps-rebuilt clean
 
 all: rtl-cosim
 

@@ -16,8 +16,8 @@ rtclk  tclk_source  tclk  50
 ven    en_source    0  pwl(0 0 4n 0 4.1n {vdd_aux})
 ren    en_source    test_en  50
 * TCLK runs at 1 GHz, as in the macro bench. TEST_EN rises between the TCLK
-* edges at 3.55 and 4.55 ns, so the high tap is selected from the 8th edge
-* after it (11.55 ns) to the 16th (19.55 ns). The comparator answers as for a
+* edges at 3.55 and 4.55 ns, so the high tap is selected from the 7th edge
+* after it (10.55 ns) to the 14th (17.55 ns). The comparator answers as for a
 * reading between the taps until the 17th edge, and as for one above both
 * afterwards.
 vcmp   cmp_source   0  pwl(0 {vdd_aux} 12.5n {vdd_aux} 12.6n 0 20.5n 0 20.6n {vdd_aux})

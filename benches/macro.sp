@@ -7,8 +7,8 @@ caepa60 whole macro with the test logic acting
 * typical input P1dB. Gains and levels come from macro_drive.inc.
 *
 * TCLK runs at 1 GHz, so one reading of 17 cycles fits a step of 23 ns. The
-* test logic must then close timing at 1 GHz in its flow. The tap switches
-* two cycles ahead of its first counted sample, and the deck prints how long
+* test logic closes timing at 1 GHz in its flow. The high tap is selected
+* three cycles ahead of its first sample, and the deck prints how long
 * before that sample the comparator settled (settle_margin_ns) at each
 * step's own overdrive.
 *
@@ -16,14 +16,16 @@ caepa60 whole macro with the test logic acting
 * tap is taken 5.3 ns into the step and the middle one of five, which
 * decides, 7.3 ns in. The DET pins settle with a time constant near 3.3 ns
 * at slow_hot, and the step from -11 to -1.5 dBm crosses the low tap at
-* 55 % of its change, 2.8 ns in. The supply power is read 19 ns into the top
+* 55 % of its change, 2.8 ns in. The supply power is read 16.75 ns into the top
 * step. Read 30 ns into a 38 ns step it was still to drift by 0.006 % at
 * tt, and 19 ns in by 0.09 %, against the row's 0.5 %.
 *
 * The supply power is averaged over two windows of 2 ns, 121 carrier cycles
-* and two TCLK cycles each, that end 0.25 ns before the 17th TCLK edge.
-* In them the test logic only counts: SEL last moved at the 8th TCLK edge
-* and FLAG moves at the 17th, whose 1 pF loads would otherwise draw their
+* and two TCLK cycles each, that end 0.4 ns before SEL falls. The logic's
+* outputs move 0.9 ns after a TCLK edge, its flow's bound for TAP_SEL at the
+* slow corner: SEL rises 0.9 ns after the 7th edge and falls 0.9 ns after
+* the 14th, and FLAG moves 0.9 ns after the 17th. Inside the windows the
+* test logic only counts, because an output's load would otherwise draw its
 * charge from VDD in one window and not the other.
 *
 * An AC analysis ahead of the transient would start a second Icarus instance
@@ -70,8 +72,9 @@ bgain gain_used 0 v = gain_db({vdd})
 * test clock at 1 GHz with 100 ps edges, rising at 0.25 ns + k ns
 * TEST_EN rises 0.6 ns after the start of each step, between two TCLK edges,
 * and the reading ends at the 17th edge after it. FLAG is read 2.8 ns later,
-* 0.2 ns before TEST_EN falls, which leaves its buffer 1.8 ns past the 1.0 ns
-* that it takes to charge the 1 pF pin at slow_cold.
+* 0.2 ns before TEST_EN falls, which leaves its buffer 0.9 ns past the 0.9 ns
+* of the logic and the 1.0 ns that it takes to charge the 1 pF pin at
+* slow_cold.
 vclk  clks 0 pulse(0 {vdd_aux} 0.25n 100p 100p 0.4n 1n)
 rclk  clks tclk 50
 ven   ens 0 pwl(0 0 {lead + 0.6n} 0 {lead + 0.7n} {vdd_aux}
@@ -138,7 +141,7 @@ let k = 0
 while k lt 3
   let t2 = reads[k]
   let t1 = t2 - window
-  let s2 = starts[k] + 17n
+  let s2 = starts[k] + 14.75n
   let s1 = s2 - swindow
   let s0 = s1 - swindow
   let capture = starts[k] + 10.25n

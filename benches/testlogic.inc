@@ -18,18 +18,21 @@ xbuf_tclk  tclk_in  tclk     vdd gnd  sg13g2_buf_1
 xbuf_en    en_in    test_en  vdd gnd  sg13g2_buf_1
 xbuf_cmp   cmp_in   cmp      vdd gnd  sg13g2_buf_1
 
-* Pin loads of the synthesised logic, estimates
-* 17 flop clock pins at 2.8 fF and the clock wire
-cload_tclk  tclk_in  gnd  60f
-* two reset pins
-cload_en    en_in    gnd  6f
-* one data pin
-cload_cmp   cmp_in   gnd  3f
+* Pin loads of the routed logic (make flow), with their wires
+* one clock-tree buffer
+cload_tclk  tclk_in  gnd  10f
+* reset pins of the enable synchroniser
+cload_en    en_in    gnd  4f
+* the comparator synchroniser's first stage
+cload_cmp   cmp_in   gnd  4f
 
 * -------------------------------------------------------------------- logic
 * Bit order follows the port order of caepa60_test, with flag[1] ahead of
-* flag[0]. The output delay is the typical clock-to-output of a kit flop.
-* The dac bridge drives its outputs from node 0, not from gnd.
+* flag[0]. The output delay is the flow's bound from the TCLK pin to
+* TAP_SEL at the slow corner with its derate (0.829 ns to TAP_SEL and
+* 0.876 ns to FLAG in the routed logic), taken at every corner because it is
+* the late case for the comparator's settling. The dac bridge drives its
+* outputs from node 0, not from gnd.
 aadc    [%vd(tclk_in gnd) %vd(en_in gnd) %vd(cmp_in gnd)]
 +       [d_tclk d_en d_cmp]  testlogic_adc
 alogic  [d_tclk d_en d_cmp]  [d_sel d_flag1 d_flag0]  testlogic_cosim
@@ -43,7 +46,7 @@ adac    [d_sel d_flag1 d_flag0]  [sel_out flag1_out flag0_out]  testlogic_dac
 .model testlogic_cosim d_cosim
 +   simulation = "ivlng"
 +   sim_args   = ["$ROOT/build/rtl/caepa60_test.vvp"]
-+   delay      = 200p
++   delay      = 900p
 .model testlogic_dac dac_bridge
 +   out_low    = 0
 +   out_high   = {vdd_aux}
