@@ -161,10 +161,13 @@ that run every step read the code that its output power calls for.
 
 Full drive is 3 dB above the typical input P1dB (-10.3 dBm available,
 `benches/macro_drive.inc`). The supply power of 49.3 mW at full drive holds
-VCC and VDD with the test logic's kit cells; the co-simulated logic itself
-draws no current in the simulation. Its supply is estimated at about
-0.2 mA from VDD with TCLK at 1 GHz (0.1 mA at 500 MHz), about 0.25 mW, which
-leaves the typical full-drive power under 50 mW.
+VCC and VDD with the test logic's kit cells, and the co-simulated logic
+itself draws no current. The routed logic would draw about 1.8 mW at
+typical with TCLK at 1 GHz (the flow's power report with its default
+activity), almost all of it in its clock tree and flops. It runs only in
+test mode. In operation TCLK is stopped and the logic only leaks, so the
+figure at full drive stands for the transmitter, and with the test clock
+running at 1 GHz the macro would draw about 51 mW at typical full drive.
 
 The drawn cells have the areas and wiring capacitances below, from the
 LVS and extraction of the same run.
@@ -229,7 +232,36 @@ because the model bench holds its own 1 dB levels. In the sweep at tt the
 low window edge falls between -5.3 and -5.2 dBm and the high edge between
 +1.8 and +1.9 dBm.
 
-## 5. Use
+## 5. Test logic flow
+
+`make flow` takes `rtl/caepa60_test.sv` through the kit's stock OpenROAD
+flow on sg13g2_stdcell with TCLK at 1.0 ns, the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners and a 5 % derate, and then runs the
+self-checking bench on the final netlist with the kit's cell models at zero
+delay. The signoff bench `flow` runs the same script. It takes about
+2.5 minutes on two cores. The phase counter is a twisted ring of eight
+flops, and each window, the last phase, the tally clear and TAP_SEL are
+flops decoded a cycle ahead, so that no decode lies in a tally's path. The
+table below gives the figures of `signoff sim signoff/caepa60.toml flow`
+at commit f259525.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Setup slack (ns) | 0.071 | 0.346 | at least 0 |
+| Hold slack (ns) | 0.265 | 0.112 | at least 0 |
+| Routing DRC, antenna, slew, capacitance and fanout violations | 0 | 0 | 0 |
+| TCLK pin to TAP_SEL (ns) | 0.829 | 0.340 | at most 0.9 (SDC) |
+| TCLK pin to FLAG (ns) | 0.876 | 0.357 | two cycles (SDC) |
+| Gate-level bench failures and unknown outputs | 0 | | 0 |
+
+The routed logic holds 69 cells and 25 flops on a die of 100.31 x
+100.31 um, most of it the stock power ring's margin. The macro and
+co-simulation benches model the logic's outputs 0.9 ns after TCLK, the
+SDC's bound for TAP_SEL. TAP_SEL moves on the edge that takes the last
+sample of the old tap, so the comparator settles for three cycles on the
+high tap and four on the low tap of a following reading.
+
+## 6. Use
 
 Three commands cover the daily work. The first is a quick look at the
 S-parameter bench at typical, with the gain, the input match and K against
@@ -276,6 +308,7 @@ The other targets are listed below.
 | `make detector-table` | remakes `benches/detector_table.csv` at typical |
 | `make model-params` | the model bench at the four corners, its parameter files copied to `model/params/` |
 | `make model-sweeps` | the model's power, frequency and detector sweeps into `doc/model/`, from the committed parameter files |
+| `make flow` | the test logic through the stock OpenROAD flow into `build/flow/`, and its gate-level bench |
 | `make crossings` | sparams, compression and detector benches at the crossed corners of `benches/crossings.toml`, into `doc/crossings.txt` |
 
 The datasheet's tables are remade from the folder of a whole run with
@@ -285,12 +318,13 @@ which needs the klayout module for the core outline.
 `.ci/run` installs the Python packages, checks the tools and runs
 `make test`.
 
-## 6. Tools
+## 7. Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 with d_cosim (ivlng) | every bench |
-| Icarus Verilog 13 | test logic bench and co-simulation |
+| Icarus Verilog 13 | test logic bench, co-simulation, gate-level bench and the real-number model |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | the test logic's flow (`make flow`) |
 | KLayout 0.30 Python module (`$PYTHON_EXE`) | the layout script `layout/draw_core.py` with the kit's PCells |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models, PCells and standard cells |
 | Python 3.11 with numpy, scipy and scikit-rf | measurement code (`measure/`) and its tests |
@@ -303,7 +337,7 @@ cell in a configuration of its own (`signoff/driver.toml`,
 A row not met yet, and every part of the specification not built yet,
 stands in `signoff/pending` with its reason; `make test` prints that list.
 
-## 7. Files
+## 8. Files
 
 | Folder | Contents |
 |---|---|
@@ -313,6 +347,7 @@ stands in `signoff/pending` with its reason; `make test` prints that list.
 | `measure/` | reductions used by the post scripts: S-parameters, compression, efficiency, settling, detector table, window codes, model fits |
 | `model/` | the real-number model, its sweep bench, the committed parameter files of each corner and `model.mk` |
 | `rtl/` | test logic in SystemVerilog and its self-checking bench |
+| `flow/` | the flow script, its configuration and constraints, and the figure reports |
 | `signoff/` | sign-off configurations, locked limits and the open items |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | datasheet and its generated tables, design review, design notes, results and plot generators, layout pictures, plots, the model's sweeps (`doc/model/`) and design-run records |
