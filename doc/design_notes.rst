@@ -593,3 +593,61 @@ generator with every row run again. It stands in ``signoff/pending``
 (macro_event_stop) with this analysis, and every change to the macro
 netlist or bench is judged by a whole run, which passes or stops the same
 way each time.
+
+24. Test logic at 1 GHz
+=======================
+
+The first pass of the test logic through the stock flow (commit 83b58da)
+missed setup by 0.41 ns at the slow corner with the 5 % derate, and 14 of
+its 18 endpoints failed. A kit flop spends about 0.58 ns of the 1.0 ns
+period in clock-to-output and setup, and the binary phase counter's decode
+put four to five gate levels in front of each tally. Synthesis against the
+slow Liberty, a tighter ABC target and the slang reader gained 0.13 ns at
+most. The logic now counts its phases on a twisted ring of eight flops,
+registers each window, the last phase, the tally clear and TAP_SEL from the
+next phase, and keeps each tally as a three-bit thermometer whose third bit
+is the three-of-five decision. It closes with 0.071 ns of setup slack and
+draws 25 flops against 17. A one-hot ring of 30 flops drew 2.26 mW
+against 1.79 mW in the flow's power report. The clock tree of
+buf_2 leaves skewed the flops by 0.07 ns, so the tree is built of buf_4 and
+buf_8. Yosys's default reader stopped at the return of the decode function,
+so the flow reads the RTL with slang.
+
+The routed logic takes 0.829 ns from the TCLK pin to TAP_SEL and 0.876 ns
+to FLAG at the slow corner, while the co-simulation had modelled 0.2 ns
+from TCLK to every output, so the tap_settle row had read the comparator's
+settling up to 0.6 ns too early at the slow corners. The co-simulation now
+takes 0.9 ns, the SDC's bound for TAP_SEL, at every corner. TAP_SEL now
+moves on the edge that takes the last sample of the old tap, two edges
+before that sample is counted, which gives the comparator three cycles on
+the high tap (two before) and four on the low tap of a following reading.
+The macro bench's supply windows moved to 11 to 15 ns after each reading's
+start, between SEL's rise and fall.
+
+The test logic's supply had been estimated at 0.25 mW at 1 GHz. The flow's
+power report gives 1.8 mW at typical, almost all in the clock tree and
+flops. It is drawn in test mode only, so the supply row's figure at full
+drive stands for the transmitter, as the README says.
+
+25. Real-number model
+=====================
+
+The model's first fits, each stage simulated alone between plain R-C or
+R-L stand-ins for its neighbours, put its P1dB 0.2 to 0.6 dB from the
+transistors' for three reasons. The
+stages couple by about 0.5 % through the shared supply and bias generator,
+so the block deck keeps both stages with the bias generator and drives the
+output stage in the phase that the driver would give it. A plain R-C or R-L
+neighbour puts the harmonics far from where the real one does, so each
+neighbour is a lumped network that matches its impedance at 60.5, 121 and
+181.5 GHz. The output stage's input impedance moves under drive and the
+driver's output follows it, which the model carries as the interstage law
+with lmax, vl and n. With these the model's P1dB lies 0.06 to 0.12 dB from
+the transistors' at the four corners.
+
+The first version of the detector fault drew the tap at 16 fF. The high
+window edge then moved to +6.98 dBm, past the detector post's reach of
+3 dB, and the post stopped instead of reading a failure. The planted slip
+now draws the tap at the harmonic trap capacitor's size (22 fF against
+64 fF), a slip between two instances of the same name, and the window_edges
+row fails with 2.7 to 3.6 dB at all four corners.
