@@ -250,9 +250,12 @@ may rise or fall at any TCLK phase and never changes the RF path. A fall
 resets FLAG to 00 at once, and a rise starts a fresh reading after a
 two-flop synchroniser.
 
-Each reading selects the low threshold tap, lets the comparator settle for
-two TCLK cycles, and counts five comparator samples. It then does the same
-on the high tap. Three of five samples decide each tap. The comparator
+Each reading selects the low threshold tap, lets the comparator settle,
+and takes five comparator samples. It then does the same on the high tap.
+Three of five samples decide each tap. The tap select moves on the TCLK
+edge that takes the last sample of the old tap, so the comparator settles
+for three cycles on the high tap and four on the low tap of a following
+reading (two more after TEST_EN rises). The comparator
 enters the logic through a kit buffer and a two-flop synchroniser, and the
 tap select reaches the threshold string through kit cells. FLAG holds the
 result of the last reading until the next one ends.
@@ -273,8 +276,10 @@ The timing of the test mode is given below.
      - 17 TCLK cycles, 2 of them for the synchroniser
    * - Samples on each tap
      - 5, of which 3 decide
-   * - Comparator settling before the first counted sample of a tap
-     - 2 TCLK cycles
+   * - Comparator settling before the first sample of a tap
+     - 3 TCLK cycles (high tap), 4 (low tap of a following reading)
+   * - TCLK to TAP_SEL and to FLAG, routed logic, slow corner
+     - 0.829 ns and 0.876 ns
    * - FLAG after TEST_EN falls
      - 00 at once, asynchronous reset
 
@@ -316,9 +321,10 @@ the code that the run read at each step.
    :start-after: .. part: steps
    :end-before: .. part: area
 
-The co-simulated test logic draws no supply current in the simulation. Its
-supply is estimated at about 0.2 mA from VDD with TCLK at 1 GHz, which the
-supply power row does not contain.
+The co-simulated test logic draws no supply current in the simulation. The
+routed logic draws about 1.8 mW at typical with TCLK at 1 GHz (the flow's
+power report with its default activity), which the supply power row does
+not contain. It runs in test mode only, and in operation TCLK is stopped.
 
 8. Area
 =======
