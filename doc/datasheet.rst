@@ -390,3 +390,45 @@ output power at which each corner's tap voltages cross its reading.
 
 .. image:: plot_detector.png
    :width: 80%
+
+10. Real-number model
+=====================
+
+The real-number model ``model/caepa60_model.sv`` runs in Icarus Verilog and
+describes the macro by the equations below, with amplitudes in peak volts.
+Its parameters come from the model bench at each corner, which simulates
+the driver and the output stage apart between networks that match their
+neighbours' impedances, and the detector alone, on the same netlists as the
+other testbenches. The bench then compares the model's output P1dB with
+that of the RF chain on transistors, both referred to the AC gain, which
+is the model_agreement row of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Equation
+   * - Stage gain
+     - \|H(f)\| = g / prod sqrt(1 + q_i^2 (f/f_i - f_i/f)^2), two resonances
+       for the driver and one for the output stage
+   * - AM-AM
+     - x = \|H(f)\| v_in (1 + a v_in), v_out = x / (1 + (x/vsat)^(2p))^(1/(2p))
+   * - Interstage
+     - v = v_drv 10^(l(v)/20), l(v) = lmax u^n / (1 + u^n), u = v/vl
+   * - Supply current
+     - i = iq + di u^m / (1 + u^m), u = v_in/vk
+   * - Detector
+     - reading = r0 + nvt ln I0(c v_out / nvt)
+   * - Window
+     - the comparator sets CMP from the reading against tap_low or tap_high,
+       and the RTL of the test logic gives FLAG
+
+The long sweeps of the model are committed in ``doc/model/`` with the
+command that made each (``make model-sweeps``): output power, gain and PAE
+from -30 to +5 dBm available input power in 0.25 dB steps at each corner,
+gain from 50 to 70 GHz at each corner, and at tt the reading and FLAG from
+-10 to +8 dBm output in 0.1 dB steps. The model's power sweep is drawn with
+the transistors' levels in section 9. Above the block runs' highest drive,
+about -5 dBm available input power at tt, the sweep extrapolates the
+fitted laws.
