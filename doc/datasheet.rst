@@ -378,8 +378,8 @@ Output power and power-added efficiency against available input power at
 60.5 GHz are shown below. The detector levels and the thermally settled
 levels of the compression testbench are drawn, and a cross marks the output
 P1dB. The short scan levels and the small-signal level, about 30 dB lower,
-are left out. The PAE counts the VCC current of both RF stages. The model's sweep is drawn on the same axes
-once it exists, and the caption says when it is not drawn.
+are left out. The PAE counts the VCC current of both RF stages. The
+model's power sweep of section 10 is drawn as a line on the same axes.
 
 .. image:: plot_compression.png
    :width: 100%
