@@ -197,8 +197,12 @@ cells that the run's benches simulated.
      - The bench holds no drawn cell.
    * - RTL (Icarus)
      - The testbench of the test logic in Icarus Verilog.
-   * - model
-     - The real-number model of gain, AM-AM compression and the detector law.
+   * - routed logic (stock flow)
+     - The test logic after the stock OpenROAD flow: its timing and violations,
+       and the testbench run on its final netlist with the kit's cell models.
+   * - model against extracted
+     - The real-number model of gain, AM-AM compression and the detector law,
+       compared with the RF chain simulated from the extracted core.
 
 The values file of signoff marks all figures of ``signoff/caepa60.toml`` as
 schematic, because part of each netlist is a schematic. The Source column

@@ -533,6 +533,14 @@ PSP evaluations are most of each solver point, or from a larger
 compression step, which the 0.34 dB P1dB margin at slow_hot does not
 allow.
 
+The whole fresh-clone run of 5d4ad76, with the model bench, the flow and
+three planted faults added, passed every configuration in 2539 s of wall
+time on eight cores that no other run shared and summed 277 CPU minutes.
+By the time of each run folder, the macro bench took 116 of them (ten runs
+of about 11.6 minutes, faster than the 12 to 15 of the shared run of
+4d99479), the compression bench 61, the detector bench 59, the model bench
+13, the comparator bench 11 and the flow 7.
+
 The stops on a time step too small are not a matter of xtrtol alone;
 section 23 has their cause.
 

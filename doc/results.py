@@ -142,12 +142,12 @@ def source(run, row, netlists):
     """Model, schematic, extracted or RTL, from the cells of the row's runs."""
     if netlists == {"layout"}:
         return "extracted"
-    if netlists == {"configured"}:
-        return "RTL (Icarus)"
     bench = row["figure"].split(".")[0]
+    if netlists == {"configured"}:
+        return "routed logic (stock flow)" if bench == "flow" else "RTL (Icarus)"
     cells = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if bench == "model":
-        return "model"
+        return "model against extracted"
     if not cells:
         return "-"
     extracted = {"extracted by Magic" in path.read_text() for path in cells}

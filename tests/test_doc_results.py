@@ -73,6 +73,8 @@ def test_values_and_sources(tmp_path):
     assert source(tmp_path, {"figure": "detector.edge_error_db"}, {"schematic"}) == "schematic"
     assert source(tmp_path, {"figure": "block_driver.gain_db"}, {"layout"}) == "extracted"
     assert source(tmp_path, {"figure": "logic.failures"}, {"configured"}) == "RTL (Icarus)"
+    assert source(tmp_path, {"figure": "flow.setup_slack_ns"}, {"configured"}) \
+        == "routed logic (stock flow)"
     assert source(tmp_path, {"figure": "flow.violations"}, set()) == "-"
 
 

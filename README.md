@@ -57,16 +57,16 @@ supply and -40 to 105 C.
 
 The tables below are the output of `python3 doc/results.py` on the
 sign-off folders of one whole `make test`: `bash .ci/run` on a fresh clone
-of commit 4d99479 with HOME set to an empty folder, made on 2026-12-21 on
-an eight-core machine that one crossed-corner run (a single ngspice
-process) shared throughout. It took 2453 s of wall time and 259 CPU minutes
-(user and system time of all its processes) and exited 0.
+of commit 5d4ad76 with HOME set to an empty folder, made on 2026-12-21 on
+an eight-core machine that no other run shared. It took 2539 s of wall time
+and 277 CPU minutes (user and system time of all its processes) and exited
+0.
 
 The run itself is summarised below.
 
 | Run | Commit | Wall time | CPU time | Verdicts |
 |---|---|---|---|---|
-| `bash .ci/run` on a fresh clone, eight cores | 4d99479 | 2453 s (41 min) | 259 min | bias, driver, output PASS; caepa60 OPEN |
+| `bash .ci/run` on a fresh clone, eight cores | 5d4ad76 | 2539 s (42 min) | 277 min | bias, driver, output, caepa60 PASS |
 
 In the configuration caepa60 the driver, output stage and bias generator
 are simulated from their extracted layouts, and the detector, threshold
@@ -76,13 +76,15 @@ a bench whose blocks are all extracted. Where a row has several values at
 a corner (mismatch samples, or a supply set by the row), the cell is the
 worst of them. A dash marks a corner where the row is not set.
 
-That run ended in SIGNOFF PASS for bias, driver and output and in SIGNOFF
-OPEN for caepa60: every row of caepa60 was met except those of the
-real-number model and of the logic's flow, which are not built yet and
-stand in `signoff/pending`; the stretch row gain_temperature_spread (4.10
-dB against 4) is missed and gates nothing. Its planted circuit fault and
-the rebuilt detector table passed, and the layout fault of the output
-configuration was caught by LVS.
+That run ended in SIGNOFF PASS for every configuration, with every row met
+at every corner. The stretch row gain_temperature_spread (4.10 dB against
+4) is missed and gates nothing. Its three planted faults (the driver's
+bias sense line, the detector tap drawn at the trap capacitor's size and
+the tally that decides on two of five samples) were caught, the rebuilt
+detector table and model sweeps matched, and the layout fault of the
+output configuration was caught by LVS. The open items of
+`signoff/pending` are outside the checks of signoff: CPU time, wall time,
+the macro bench's time-step hazard and the model's committed parameters.
 
 Configuration `bias`, verdict PASS:
 
@@ -90,52 +92,54 @@ Configuration `bias`, verdict PASS:
 |---|---|---|---|---|---|---|
 | startup_ratio: RF stage current for one emitter over its reference current after a 10 us supply ramp, farthest from 1 | 0.5 to 2 | 1.12 x | 1.07 x | 1.1 x | 1.22 x | met |
 
-Configuration `caepa60`, verdict OPEN:
+Configuration `caepa60`, verdict PASS:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Mark |
 |---|---|---|---|---|---|---|
 | startup_gate_stress: largest sg13_lv gate-source or gate-drain voltage of any device in the netlist, during either power-up order | <= 1.32 V | 1.2 | 1.08 | 1.08 | 1.32 | met |
-| rf_off_current: both RF stages with IREF at zero and the supplies up | <= 10 uA | 1.5 | 7.16 | 0.713 | 0.764 | met |
-| compression_settled_pout: output power still to drift at the P1dB level, extrapolated over the thermal time constant | <= 0.05 dB | 0.0077 | 0.0126 | 0.00206 | 0.0124 | met |
-| compression_settled_icc: VCC current still to drift at the P1dB level, extrapolated over the thermal time constant | <= 0.5 % | 0.108 | 0.0277 | 0.0717 | 0.0326 | met |
+| rf_off_current: both RF stages with IREF at zero and the supplies up | <= 10 uA | 1.5 | 7.15 | 0.714 | 0.764 | met |
+| compression_settled_pout: output power still to drift at the P1dB level, extrapolated over the thermal time constant | <= 0.05 dB | 0.0094 | 0.0126 | 0.00313 | 0.0063 | met |
+| compression_settled_icc: VCC current still to drift at the P1dB level, extrapolated over the thermal time constant | <= 0.5 % | 0.106 | 0.0278 | 0.0829 | 0.0464 | met |
 | compression_small_signal: transient gain at a level at least 20 dB under the input P1dB, less the AC gain of the same deck at 60.5 GHz | -0.3 to 0.3 dB | -0.037 | -0.0248 | -0.0505 | -0.0424 | met |
-| compression_detector: DET_P - DET_N through the typical table at every held compression level with its output in -5 to +3 dBm, the PA driving RFOUT | <= 2 dB | 0.0732 | 0.719 | 0.379 | 0.221 | met |
+| compression_detector: DET_P - DET_N through the typical table at every held compression level with its output in -5 to +3 dBm, the PA driving RFOUT | <= 2 dB | 0.0733 | 0.719 | 0.379 | 0.221 | met |
 | collector_harmonic_load: output collector impedance magnitude at 121 GHz over that at 60.5 GHz, stage biased, RF ports in 50 ohm | <= 1 | 0.616 | 0.776 | 0.803 | 0.55 | met |
 | window_edges: farther window edge from -5 and +2 dBm at RFOUT, from the reading against output power and the two taps | <= 2 dB | 0.275 | 0.384 | 0.101 | 0.516 | met |
 | window_edges_mismatch: the same window edges with mismatch | <= 2 dB | 0.719 | 0.819 | 0.433 | 0.57 | met |
 | window_edges_supply: the same window edges with VDD at either end of its range | <= 2 dB | 0.408 | - | - | - | met |
 | threshold_startup: low tap above DET_N after a 20 us VDD ramp from zero, over its DC value | 0.95 to 1.05 | 1 | 1 | 1 | 1 | met |
-| drive_steps: farther of the two lower drive steps from -11 and -1.5 dBm at RFOUT | <= 1 dB | 0.183 | 0.144 | 0.218 | 0.223 | met |
-| tap_settle: comparator settled ahead of the first counted high-tap sample, TCLK at 1 GHz, at each step's overdrive | >= 0.2 ns | 0.778 | 0.558 | 0.508 | 0.949 | met |
+| drive_steps: farther of the two lower drive steps from -11 and -1.5 dBm at RFOUT | <= 1 dB | 0.183 | 0.143 | 0.216 | 0.223 | met |
+| tap_settle: comparator settled ahead of the first counted high-tap sample, TCLK at 1 GHz, at each step's overdrive | >= 0.2 ns | 1.22 | 1.05 | 1 | 1.34 | met |
 | comparator_delay: comparator delay at 10 mV overdrive, either edge | <= 3 ns | 2.15 | 2.6 | 2.73 | 1.95 | met |
 | comparator_range: least distance of either threshold tap from the edge of the comparator input range | >= 50 mV | 265 | 205 | 240 | 152 | met |
-| supply_settled: supply power still to drift at the top step, extrapolated over the thermal time constant | <= 0.5 % | 0.0542 | - | - | - | met |
+| supply_settled: supply power still to drift at the top step, extrapolated over the thermal time constant | <= 0.5 % | 0.0184 | - | - | - | met |
 | logic_cosim_within: test logic in d_cosim behind kit cells reads a level between the taps as 10 | >= 1 | 1 | 1 | 1 | 1 | met |
 | logic_cosim_above: the same co-simulation reads a level above both taps as 11 | >= 1 | 1 | 1 | 1 | 1 | met |
+| logic_gate_bench: self-checking bench around the routed netlist of the stock flow, kit cell models at zero delay | <= 0 | 0 | - | - | - | met |
+| logic_gate_reset: outputs of the routed netlist still unknown after reset | <= 0 | 0 | - | - | - | met |
 | function_typical: whole macro with test logic acting, 60.5 GHz gain at the lowest drive step | >= 10 dB | 17.3 | - | - | - | met |
 | function: whole macro with test logic acting, 60.5 GHz gain at the lowest drive step | >= 10 dB | 17.3 | 12.3 | 16.5 | 21.9 | met |
 | test_mode: drive steps whose FLAG code contradicts the true output power | <= 0 steps | 0 | 0 | 0 | 0 | met |
 | test_mode_mismatch: test mode with detector and comparator mismatch | <= 0 steps | 0 | - | - | - | met |
-| supply_power: whole macro, all supplies, at full drive | <= 50 mW | 49.3 | - | - | - | met |
+| supply_power: whole macro, all supplies, at full drive | <= 50 mW | 49.2 | - | - | - | met |
 | gain: least |S21| from 59 to 62 GHz | >= 10 dB | 17.1 | 12.2 | 16.2 | 21.7 | met |
 | input_match: greatest |S11| from 59 to 62 GHz | <= -8 dB | -17.6 | -18.7 | -18 | -13.1 | met |
 | stability_k: least Rollett K from 1 to 120 GHz | >= 1 | 2.43 | 3.74 | 2.15 | 1.67 | met |
 | stability_delta: greatest |Delta| from 1 to 120 GHz | <= 1 | 0.983 | 0.982 | 0.983 | 0.984 | met |
 | bias_startup: RF stage quiescent current after a slow supply ramp, over its design value | 0.5 to 2 | 1.08 | 0.96 | 0.963 | 1.25 | met |
-| bias_loop: phase margin of the bias generator's helper loop | >= 45 deg | 55.3 | 60.5 | 60.1 | 53.6 | met |
-| p1db: output 1 dB compression point at 60.5 GHz | >= 3 dBm | 6.31 | 3.39 | 4.68 | 8.32 | met |
+| bias_loop: phase margin of the bias generator's helper loop | >= 45 deg | 55.3 | 60.5 | 60.2 | 53.6 | met |
+| p1db: output 1 dB compression point at 60.5 GHz | >= 3 dBm | 6.3 | 3.39 | 4.68 | 8.31 | met |
 | vce_peak: output HBT peak collector-emitter voltage at the P1dB drive | <= 1.6 V | 1.44 | 1.35 | 1.38 | 1.52 | met |
 | pae: power-added efficiency at output P1dB, VCC of both RF stages | >= 6 % | 10.3 | 6.67 | 9.13 | 12.8 | met |
-| p1db_stretch: stretch goal for output P1dB at typical | >= 6 dBm | 6.31 | - | - | - | met (stretch) |
+| p1db_stretch: stretch goal for output P1dB at typical | >= 6 dBm | 6.3 | - | - | - | met (stretch) |
 | gain_temperature_spread: stretch goal, 60.5 GHz gain spread from -40 to 105 C | <= 4 dB | 4.1 | - | - | - | not met (stretch) |
 | detector: output power read through the typical table, -5 to +3 dBm | <= 2 dB | 0.0005 | 0.585 | 0.327 | 0.291 | met |
 | detector_mismatch: the same reading with mismatch | <= 2 dB | 0.242 | 0.8 | 0.441 | 0.371 | met |
-| model_agreement: real-number model output P1dB against the transistors | <= 0.5 dB | - | - | - | - | not met |
+| model_agreement: real-number model output P1dB against the transistors | <= 0.5 dB | 0.0842 | 0.118 | 0.0975 | 0.0575 | met |
 | logic_bench: self-checking bench around the model | <= 0 | 0 | - | - | - | met |
 | logic_reset: outputs still unknown after reset | <= 0 | 0 | - | - | - | met |
-| flow_violations: routing, DRC and antenna violations of the routed test logic | <= 0 | - | - | - | - | not met |
-| flow_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | - | - | - | - | not met |
-| flow_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | - | - | - | - | not met |
+| flow_violations: routing, DRC and antenna violations of the routed test logic | <= 0 | 0 | - | - | - | met |
+| flow_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 0.071 | - | - | - | met |
+| flow_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.112 | - | - | - | met |
 
 Configuration `driver`, verdict PASS:
 
@@ -147,7 +151,7 @@ Configuration `output`, verdict PASS:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Mark |
 |---|---|---|---|---|---|---|
-| fast_p1db: output P1dB of the RF chain with the drawn output stage, 1 ns holds, referred to the AC gain | >= 3 dBm | 6.28 x | 3.4 x | 4.68 x | 8.31 x | met |
+| fast_p1db: output P1dB of the RF chain with the drawn output stage, 1 ns holds, referred to the AC gain | >= 3 dBm | 6.29 x | 3.4 x | 4.68 x | 8.31 x | met |
 
 The macro bench drives three steps per corner and reads FLAG at each; in
 that run every step read the code that its output power calls for.
@@ -160,7 +164,7 @@ that run every step read the code that its output power calls for.
 | fast_cold | -10.8 dBm, FLAG 01 | -1.3 dBm, FLAG 10 | +8.1 dBm, FLAG 11 |
 
 Full drive is 3 dB above the typical input P1dB (-10.3 dBm available,
-`benches/macro_drive.inc`). The supply power of 49.3 mW at full drive holds
+`benches/macro_drive.inc`). The supply power of 49.2 mW at full drive holds
 VCC and VDD with the test logic's kit cells, and the co-simulated logic
 itself draws no current. The routed logic would draw about 1.8 mW at
 typical with TCLK at 1 GHz (the flow's power report with its default
@@ -176,15 +180,15 @@ LVS and extraction of the same run.
 |---|---|---|
 | driver | 18972 | 258 |
 | output | 27204 | 223 |
-| bias | 14253 | 266 |
+| bias | 14381 | 281 |
 
-One whole run sums 259 CPU minutes, against 200 that a two-core machine
+One whole run sums 277 CPU minutes, against 200 that a two-core machine
 allows within CI's 120 minutes. By the time each run folder took, the
-macro bench is about half of it (ten runs of 12 to 15 minutes), the
-compression bench about a quarter (eight runs of about 8 minutes) and the
-detector bench about a fifth (46 runs of about 1.2 minutes). Down from 587
-CPU minutes: the bias generator drawn in fewer, taller fingers, the
-trapezoidal rule in the macro and detector benches, and a looser step
+macro bench is 116 minutes of it (ten runs of about 11.6 minutes), the
+compression bench 61 (eight runs), the detector bench 59 (46 runs), the
+model bench 13 (four runs), the comparator bench 11 and the flow 7. Down
+from 587 CPU minutes: the bias generator drawn in fewer, taller fingers,
+the trapezoidal rule in the macro and detector benches, and a looser step
 control in the macro bench (design notes, "CPU time of a whole run"). The
 rest stands in `signoff/pending`.
 
@@ -243,7 +247,8 @@ delay. The signoff bench `flow` runs the same script. It takes about
 flops, and each window, the last phase, the tally clear and TAP_SEL are
 flops decoded a cycle ahead, so that no decode lies in a tally's path. The
 table below gives the figures of `signoff sim signoff/caepa60.toml flow`
-at commit f259525.
+at commit f259525, which the whole run of section 3 read again (setup
+0.071 ns, hold 0.112 ns, no violation).
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
@@ -295,7 +300,7 @@ shared it.
 | `make quick` | 10 s | 10 s |
 | `make sim` | 11.6 min | 11.3 min |
 | `make plots` | 42 min | 79 min |
-| `make test` in `bash .ci/run` | 41 min | 259 min (section 3) |
+| `make test` in `bash .ci/run` | 42 min | 277 min (section 3) |
 
 The other targets are listed below.
 
