@@ -222,16 +222,17 @@ power, gain and PAE from -30 to +5 dBm in 0.25 dB steps, gain from 50 to
 70 GHz, and at tt the reading and FLAG from -10 to +8 dBm in 0.1 dB steps.
 Above the block runs' highest drive (about -5 dBm in at tt) the power sweep
 extrapolates the fitted laws. The table below gives the model bench's
-figures from `make model-params` at commit 60e2770.
+figures from `make model-params` at commit d8a08f1, whose circuits are
+those of the whole run of section 3 (which read the same figures).
 
 | Corner | Model P1dB (dBm) | Transistors (dBm) | Difference (dB) | CPU (min) |
 |---|---|---|---|---|
-| tt | 6.20 | 6.26 | 0.07 | 2.7 |
-| slow_hot | 3.42 | 3.30 | 0.12 | 2.7 |
-| slow_cold | 4.56 | 4.66 | 0.10 | 3.1 |
-| fast_cold | 8.21 | 8.27 | 0.06 | 3.2 |
+| tt | 6.18 | 6.27 | 0.08 | 2.3 |
+| slow_hot | 3.42 | 3.30 | 0.12 | 2.5 |
+| slow_cold | 4.56 | 4.66 | 0.10 | 2.7 |
+| fast_cold | 8.21 | 8.27 | 0.06 | 2.6 |
 
-The transistor figures sit 0.04 to 0.09 dB from the compression bench's,
+The transistor figures sit 0.02 to 0.09 dB from the compression bench's,
 because the model bench holds its own 1 dB levels. In the sweep at tt the
 low window edge falls between -5.3 and -5.2 dBm and the high edge between
 +1.8 and +1.9 dBm.
