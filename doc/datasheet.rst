@@ -366,11 +366,11 @@ generator in the middle and the output stage on the right.
 9. Typical performance curves
 =============================
 
-The plots are made by ``make plots``, which runs the sparams, detector and
-compression testbenches at the four corners through ``signoff sim`` and
-draws them with ``doc/plots.py``. Each plot names the command and the
-commit that made it in its caption, so the plots can come from a later
-commit than the tables of section 5.
+The plots below were drawn by ``doc/plots.py --whole`` from the run
+folders of the whole run of section 5, with the model's sweeps of section
+10. ``make plots`` draws the same plots from fresh ``signoff sim`` runs of
+the sparams, detector and compression testbenches at the four corners.
+Each plot names the command and the commit that made it in its caption.
 
 The small-signal gain and the input match over frequency are shown below,
 with the band of 59 to 62 GHz shaded and the limits drawn across it.
