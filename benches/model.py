@@ -24,7 +24,7 @@ DETECTOR_TAU  = 4e-9            # slowest DET pin settling, at slow_hot
 FIRST_HOLD    = 10e-9           # detector steps
 HOLD          = 6e-9
 BLOCK_HOLD    = 0.6e-9          # model_blocks.sp
-CHAIN_HOLDS   = (1e-9, 3e-9)    # model_chain.sp, first level and the others
+CHAIN_HOLDS   = (2e-9, 3e-9)    # model_chain.sp, lead to the first held level and the others
 AGREEMENT_DB  = 0.3             # transient small-signal gain against the AC gain
 FIT_DB        = 0.1             # worst gain fit over the band
 DRIFT_DB      = 0.05            # reference levels still to drift
@@ -295,7 +295,8 @@ def main():
                  AIM=f"{aim.pin_dbm:.4f}"), run_dir)
     chain = waveform.read_wrdata(run_dir / "model_chain.txt",
                                  ("used", "pin_dbm", "t_end", "sin_last", "cos_last", "sin_prev",
-                                  "cos_prev", "gain_ref", "spacing"))
+                                  "cos_prev", "gain_ref", "spacing", "small_pin", "small_sin",
+                                  "small_cos", "small_end"))
     used = chain["used"] > 0.5
     if not used[0] or (np.diff(used.astype(int)) > 0).any():
         raise BenchError("the reference levels are not one leading block")
@@ -307,6 +308,15 @@ def main():
     pout_prev = waveform.power_dbm(
         amplitude(chain["sin_prev"][used], chain["cos_prev"][used]))[order]
     chain_gain = float(chain["gain_ref"][0])
+    if abs(chain["small_end"][0] - 1e-9) > TIME_SLACK:
+        raise BenchError("the reference's small-signal level did not last its hold")
+    chain_small = (waveform.power_dbm(amplitude(chain["small_sin"][:1], chain["small_cos"][:1]))[0]
+                   - chain["small_pin"][0])
+    chain_error = chain_small - chain_gain
+    print(f"chain_small_error_db = {chain_error:.4f}")
+    if abs(chain_error) > AGREEMENT_DB:
+        raise BenchError(f"the reference's transient small-signal gain lies {chain_error:.3f} dB "
+                         f"from its AC gain, at most {AGREEMENT_DB} dB allowed")
     reference = compression.p1db_referred(pin_chain, pout_chain, chain_gain)
     tau = compression.thermal_tau(OUTPUT_NX)
     drift = max(abs(compression.remaining_drift(previous, last, chain["spacing"][0], tau))

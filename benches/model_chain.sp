@@ -13,9 +13,10 @@ caepa60 model reference, output P1dB of the RF chain on transistors
 * output is taken over its last 60 cycles and the 60 before them, both
 * clear of the step, from which the script extrapolates the drift still to
 * come. At tt a level held 15 ns from the start settled within 0.02 dB of
-* its value 1.5 ns in. A 1 ns level 2 dB under the
-* first brings the bias lines and the devices' heating near the drive
-* first. The first held level lies 0.5 dB under the aim; the levels then
+* its value 1.5 ns in. A 1 ns level 25 dB under the aim comes first, whose
+* transient gain the script holds to the AC gain. A 1 ns level 2 dB under
+* the first held one then brings the bias lines and the devices' heating
+* near the drive. The first held level lies 0.5 dB under the aim; the levels then
 * climb, or fall if the first is already compressed 1 dB, until two of them
 * bracket the compression point. Trapezoidal steps of at most 0.5 ps.
 @SETUP@
@@ -63,10 +64,33 @@ set gain_ac_text = "$&gain_ac"
 * Levels
 * ----------------------------------------------------------------------------
 let aim = @AIM@
-let pin_set = aim - 2.5
+let pin_set = aim - 25
 alter vlvl dc = $&pin_set
 stop when time > 1n
 tran 0.5p 100n 0 0.5p
+
+* small-signal level, 30 cycles before its end; the tran plot knows none
+* of the vectors set ahead of it
+let aim = @AIM@
+let small_pin = aim - 25
+let small_window = 30/60.5e9
+let small_end = time[length(time) - 1]
+let small_start = small_end - small_window
+let m_ss = 1e30
+let m_sc = 1e30
+meas tran m_ss avg v(msin) from=$&small_start to=$&small_end
+meas tran m_sc avg v(mcos) from=$&small_start to=$&small_end
+set small_pin_text = "$&small_pin"
+set small_sin_text = "$&m_ss"
+set small_cos_text = "$&m_sc"
+set small_end_text = "$&small_end"
+
+let pin_set = aim - 2.5
+alter vlvl dc = $&pin_set
+let tend = small_end + 1n
+delete all
+stop when time > $&tend
+resume
 
 let aim = @AIM@
 let gain_ac = $gain_ac_text
@@ -142,10 +166,14 @@ while n lt levels_max
   resume
 end
 
+let small_pin = vector(5)*0 + $small_pin_text
+let small_sin = vector(5)*0 + $small_sin_text
+let small_cos = vector(5)*0 + $small_cos_text
+let small_end = vector(5)*0 + $small_end_text
 let gain_ref = vector(5)*0 + $gain_ac_text
 let spacing = vector(5)*0 + window
 let step = vector(5)
 setscale step
-wrdata model_chain.txt used pin_dbm t_end sin_last cos_last sin_prev cos_prev gain_ref spacing
+wrdata model_chain.txt used pin_dbm t_end sin_last cos_last sin_prev cos_prev gain_ref spacing small_pin small_sin small_cos small_end
 .endc
 .end
