@@ -282,7 +282,7 @@ The timing of the test mode is given below.
      - 5, of which 3 decide
    * - Comparator settling before the first sample of a tap
      - 3 TCLK cycles (high tap), 4 (low tap of a following reading)
-   * - TCLK to TAP_SEL and to FLAG, routed logic, slow corner
+   * - TCLK to TAP_SEL and to FLAG, routed logic, slow corner (run of section 5)
      - 0.829 ns and 0.876 ns
    * - FLAG after TEST_EN falls
      - 00 at once, asynchronous reset
@@ -327,7 +327,7 @@ the code that the run read at each step.
 
 The co-simulated test logic draws no supply current in the simulation. The
 routed logic draws about 1.8 mW at typical with TCLK at 1 GHz (the flow's
-power report with its default activity), which the supply power row does
+power report at commit f259525, with its default activity), which the supply power row does
 not contain. It runs in test mode only, and in operation TCLK is stopped.
 
 8. Area

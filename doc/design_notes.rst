@@ -659,3 +659,32 @@ window edge then moved to +6.98 dBm, past the detector post's reach of
 now draws the tap at the harmonic trap capacitor's size (22 fF against
 64 fF), a slip between two instances of the same name, and the window_edges
 row fails with 2.7 to 3.6 dB at all four corners.
+
+The committed parameter files under ``model/params``, which the committed
+sweeps and the datasheet's model curves use, are remade only by ``make
+model-params`` (the model bench at the four corners, about 11 CPU
+minutes). CI runs its own model bench, which fits fresh parameters at
+every corner for the model_agreement row, and remakes the sweeps from the
+committed files for its rebuilt check, but it does not compare the
+committed parameter files with the fresh ones. They were last remade at
+d8a08f1 on the circuits of the whole run of 5d4ad76.
+
+The first model bench took its transistor reference from held levels
+alone, with no small-signal level, so a broken step or network in that
+deck would not have shown. The reference deck now starts with a 1 ns level
+25 dB under the aim and refuses a transient gain more than 0.3 dB from the
+AC gain of the same deck (0.09 dB low at tt and slow_hot).
+
+26. A user's first run
+======================
+
+``make sim`` ran the macro bench for about 25 minutes with no sign of
+progress, printed the deck's internal measures beside the figures and
+ended in a make error when a row was missed, though the simulation had
+run. ``signoff sim`` exits with 1 both for a missed row and for a failed
+simulation, and prints its run lines only when it exits, since its output
+is not a terminal. ``make sim`` and ``make quick`` now keep signoff's output
+in a log, print signoff's own table, and fail only for a run that left its
+rows not measured. A first version of the progress line looked for
+finished runs in signoff's output and so never saw one; it now reads the
+run folders and the running ngspice processes.

@@ -83,8 +83,12 @@ bias sense line, the detector tap drawn at the trap capacitor's size and
 the tally that decides on two of five samples) were caught, the rebuilt
 detector table and model sweeps matched, and the layout fault of the
 output configuration was caught by LVS. The open items of
-`signoff/pending` are outside the checks of signoff: CPU time, wall time,
-the macro bench's time-step hazard and the model's committed parameters.
+`signoff/pending` are the CPU time and the wall time of the run, which
+signoff does not check. Two known limits are written down in the design
+notes: the macro bench can stop on a time step too small after a breakpoint
+while the output reference sits in quasi-saturation (section 23, "Stops on
+a time step too small"), and CI does not remake the committed model
+parameters (section 25, "Real-number model").
 
 Configuration `bias`, verdict PASS:
 
@@ -167,8 +171,8 @@ Full drive is 3 dB above the typical input P1dB (-10.3 dBm available,
 `benches/macro_drive.inc`). The supply power of 49.2 mW at full drive holds
 VCC and VDD with the test logic's kit cells, and the co-simulated logic
 itself draws no current. The routed logic would draw about 1.8 mW at
-typical with TCLK at 1 GHz (the flow's power report with its default
-activity), almost all of it in its clock tree and flops. It runs only in
+typical with TCLK at 1 GHz (the flow's power report at commit f259525,
+with its default activity), almost all of it in its clock tree and flops. It runs only in
 test mode. In operation TCLK is stopped and the logic only leaks, so the
 figure at full drive stands for the transmitter, and with the test clock
 running at 1 GHz the macro would draw about 51 mW at typical full drive.
@@ -217,7 +221,11 @@ gain (model_agreement, at most 0.5 dB).
 The driver's input is the EMF of the 50 ohm source, and PAE counts the VCC
 supply of both stages. `make model-params` (after `make layout`) runs the
 model bench at the four corners and copies its parameter files to
-`model/params/`. `make model-sweeps` writes `doc/model/` from them: output
+`model/params/`. CI refits the parameters in its own model bench run and
+remakes the sweeps from the committed files, but does not remake the
+committed parameter files, so they must be remade with `make
+model-params` after a change to a cell. `make model-sweeps` writes
+`doc/model/` from them: output
 power, gain and PAE from -30 to +5 dBm in 0.25 dB steps, gain from 50 to
 70 GHz, and at tt the reading and FLAG from -10 to +8 dBm in 0.1 dB steps.
 Above the block runs' highest drive (about -5 dBm in at tt) the power sweep
@@ -233,7 +241,8 @@ those of the whole run of section 3 (which read the same figures).
 | fast_cold | 8.21 | 8.27 | 0.06 | 2.6 |
 
 The transistor figures sit 0.02 to 0.09 dB from the compression bench's,
-because the model bench holds its own 1 dB levels. In the sweep at tt the
+because the model bench holds its own 1 dB levels. In the sweep at tt
+(`make model-sweeps` at d8a08f1) the
 low window edge falls between -5.3 and -5.2 dBm and the high edge between
 +1.8 and +1.9 dBm.
 
@@ -243,8 +252,9 @@ low window edge falls between -5.3 and -5.2 dBm and the high edge between
 flow on sg13g2_stdcell with TCLK at 1.0 ns, the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners and a 5 % derate, and then runs the
 self-checking bench on the final netlist with the kit's cell models at zero
-delay. The signoff bench `flow` runs the same script. It takes about
-2.5 minutes on two cores. The phase counter is a twisted ring of eight
+delay. The signoff bench `flow` runs the same script. It took 141 s of
+wall time on two cores at commit 83b58da, and 6.6 minutes in the whole run
+of section 3, which shared its cores. The phase counter is a twisted ring of eight
 flops, and each window, the last phase, the tally clear and TAP_SEL are
 flops decoded a cycle ahead, so that no decode lies in a tally's path. The
 table below gives the figures of `signoff sim signoff/caepa60.toml flow`
@@ -293,8 +303,8 @@ rows not measured. Both commands therefore read the table and exit non-zero
 only for a failed simulation. A missed row is printed as missed and does not
 stop them, because `make test` is the sign-off.
 
-The times below were measured on the eight-core machine while other runs
-shared it.
+The times below were measured at commit a5f3e7c on the eight-core machine
+while other runs shared it, and `make test` in the whole run of section 3.
 
 | Command | Wall time | CPU time |
 |---|---|---|
