@@ -27,6 +27,16 @@ def _array(values, what, complex_ok=False):
     return array
 
 
+def _least_cost(residual, starts, bounds):
+    """The least-squares fit of least cost over several starting points."""
+    best = None
+    for start in starts:
+        result = least_squares(residual, start, bounds=bounds)
+        if best is None or result.cost < best.cost:
+            best = result
+    return best
+
+
 # ----------------------------------------------------------------------------
 # Block netlists
 # ----------------------------------------------------------------------------
@@ -343,13 +353,10 @@ def fit_compression(vin, vout, gain, deepest_db=4.0, least_db=1.5):
         return 20 * np.log10(rapp(vin[used], gain, *q) / vout[used])
 
     saturation = float(vout.max())
-    best = None
-    for start in ([0.0, saturation, 1.0], [0.5, 1.5 * saturation, 0.7],
-                  [-0.1, saturation, 2.5]):
-        result = least_squares(residual, start, bounds=([-0.5 / vin.max(), 1e-3, 0.2],
-                                                        [20.0, 20.0, 20.0]))
-        if best is None or result.cost < best.cost:
-            best = result
+    best = _least_cost(residual,
+                       ([0.0, saturation, 1.0], [0.5, 1.5 * saturation, 0.7],
+                        [-0.1, saturation, 2.5]),
+                       ([-0.5 / vin.max(), 1e-3, 0.2], [20.0, 20.0, 20.0]))
     a, vsat, p = (float(v) for v in best.x)
     return Compression(a, vsat, p, float(np.max(np.abs(best.fun))), int(np.count_nonzero(used)),
                        float(-compression[used].min()))
@@ -398,13 +405,11 @@ def fit_load_shift(vin, shift_db):
         return load_shift_law(vin, *q) - shift_db
 
     end = float(shift_db[np.argmax(np.abs(shift_db))])
-    best = None
-    for knee in (0.5 * vin.max(), vin.max(), 2 * vin.max()):
-        for order in (2.0, 4.0):
-            result = least_squares(residual, [2 * end if end else 0.1, knee, order],
-                                   bounds=([-6.0, 1e-3, 0.5], [6.0, 100.0, 10.0]))
-            if best is None or result.cost < best.cost:
-                best = result
+    best = _least_cost(residual,
+                       [[2 * end if end else 0.1, knee, order]
+                        for knee in (0.5 * vin.max(), vin.max(), 2 * vin.max())
+                        for order in (2.0, 4.0)],
+                       ([-6.0, 1e-3, 0.5], [6.0, 100.0, 10.0]))
     lmax, vl, n = (float(v) for v in best.x)
     return LoadShift(lmax, vl, n, float(np.max(np.abs(best.fun))))
 
@@ -439,14 +444,11 @@ def fit_supply(vin, current):
         return (supply_current(vin, *q) - current) / current
 
     rise = max(float(current.max() - current.min()), 1e-6)
-    best = None
-    for knee in (0.5 * vin.max(), vin.max(), 2 * vin.max()):
-        for order in (1.5, 2.5):
-            start = [float(current.min()), 2 * rise, knee, order]
-            result = least_squares(residual, start,
-                                   bounds=([0, 0, 1e-3, 0.5], [1, 1, 100, 8]))
-            if best is None or result.cost < best.cost:
-                best = result
+    best = _least_cost(residual,
+                       [[float(current.min()), 2 * rise, knee, order]
+                        for knee in (0.5 * vin.max(), vin.max(), 2 * vin.max())
+                        for order in (1.5, 2.5)],
+                       ([0, 0, 1e-3, 0.5], [1, 1, 100, 8]))
     iq, di, vk, m = (float(v) for v in best.x)
     return Supply(iq, di, vk, m, float(100 * np.max(np.abs(best.fun))))
 
@@ -487,13 +489,9 @@ def fit_detector(pout_dbm, reading_v):
     def residual(q):
         return (detector_reading(vout, *q) - reading_v) / reading_v
 
-    best = None
-    for c in (0.3, 0.7, 1.0):
-        for nvt in (0.026, 0.04):
-            result = least_squares(residual, [0.0, c, nvt],
-                                   bounds=([-1.0, 1e-3, 5e-3], [1.0, 5.0, 0.5]))
-            if best is None or result.cost < best.cost:
-                best = result
+    best = _least_cost(residual,
+                       [[0.0, c, nvt] for c in (0.3, 0.7, 1.0) for nvt in (0.026, 0.04)],
+                       ([-1.0, 1e-3, 5e-3], [1.0, 5.0, 0.5]))
     r0, c, nvt = (float(v) for v in best.x)
 
     # error as output power, from the local slope of the law
