@@ -2,11 +2,15 @@
 # summary.py  one bench through signoff sim, with progress
 # ----------------------------------------------------------------------------
 import argparse
+import os
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, os.getcwd())
+from doc.results import config_rows
 
 CONFIG   = "signoff/caepa60.toml"
 SIGNOFF  = "signoff"
@@ -53,18 +57,6 @@ def read_table(path):
         if not row["Row"] or not row["Status"]:
             raise SummaryError(f"{path}: empty row or status in {line!r}")
         rows.append(row)
-    return rows
-
-
-def config_rows(path):
-    """[[spec]] rows of a configuration and of the files it includes."""
-    import tomllib
-
-    text = tomllib.loads(Path(path).read_text())
-    rows = list(text.get("spec", []))
-    include = text.get("include")
-    for name in ([include] if isinstance(include, str) else include or []):
-        rows += config_rows(name)
     return rows
 
 
@@ -196,7 +188,7 @@ def main(argv=None):
         if path.exists() and path.stat().st_mtime < start:
             raise SummaryError(f"{path} is older than this run")
         table = read_table(path)
-        names = name_rows(table, config_rows(CONFIG), args.bench)
+        names = name_rows(table, config_rows(Path(CONFIG)), args.bench)
     except SummaryError as error:
         print(f"error: {error}")
         print(log.read_text()[-2000:] if log.exists() else "")

@@ -97,7 +97,7 @@ def test_row_of_another_bench_fails():
 
 
 def test_project_configuration_names_every_row():
-    rows = config_rows("signoff/caepa60.toml")
+    rows = config_rows(Path("signoff/caepa60.toml"))
     names = [row["name"] for row in rows]
 
     assert "function_typical" in names and "startup_gate_stress" in names
