@@ -539,7 +539,9 @@ time on eight cores that no other run shared and summed 277 CPU minutes.
 By the time of each run folder, the macro bench took 116 of them (ten runs
 of about 11.6 minutes, faster than the 12 to 15 of the shared run of
 4d99479), the compression bench 61, the detector bench 59, the model bench
-13, the comparator bench 11 and the flow 7.
+13, the comparator bench 11 and the flow 7. The run of 98e556f, with the
+model bench's small-signal check added, passed again in 2466 s and 266 CPU
+minutes (macro 110, compression 58, detector 56, model 12).
 
 The stops on a time step too small are not a matter of xtrtol alone;
 section 23 has their cause.
@@ -667,7 +669,8 @@ minutes). CI runs its own model bench, which fits fresh parameters at
 every corner for the model_agreement row, and remakes the sweeps from the
 committed files for its rebuilt check, but it does not compare the
 committed parameter files with the fresh ones. They were last remade at
-d8a08f1 on the circuits of the whole run of 5d4ad76.
+d8a08f1 on the circuits of the whole run of 5d4ad76, and the run of
+98e556f fitted the same parameters at all four corners.
 
 The first model bench took its transistor reference from held levels
 alone, with no small-signal level, so a broken step or network in that

@@ -57,16 +57,16 @@ supply and -40 to 105 C.
 
 The tables below are the output of `python3 doc/results.py` on the
 sign-off folders of one whole `make test`: `bash .ci/run` on a fresh clone
-of commit 5d4ad76 with HOME set to an empty folder, made on 2026-12-21 on
-an eight-core machine that no other run shared. It took 2539 s of wall time
-and 277 CPU minutes (user and system time of all its processes) and exited
-0.
+of commit 98e556f with ../shared beside it and HOME set to an empty folder,
+made on 2026-12-21 on an eight-core machine that a few short design runs
+shared. It took 2466 s of wall time and 266 CPU minutes (user and system
+time of all its processes) and exited 0.
 
 The run itself is summarised below.
 
 | Run | Commit | Wall time | CPU time | Verdicts |
 |---|---|---|---|---|
-| `bash .ci/run` on a fresh clone, eight cores | 5d4ad76 | 2539 s (42 min) | 277 min | bias, driver, output, caepa60 PASS |
+| `bash .ci/run` on a fresh clone, eight cores | 98e556f | 2466 s (41 min) | 266 min | bias, driver, output, caepa60 PASS |
 
 In the configuration caepa60 the driver, output stage and bias generator
 are simulated from their extracted layouts, and the detector, threshold
@@ -138,7 +138,7 @@ Configuration `caepa60`, verdict PASS:
 | gain_temperature_spread: stretch goal, 60.5 GHz gain spread from -40 to 105 C | <= 4 dB | 4.1 | - | - | - | not met (stretch) |
 | detector: output power read through the typical table, -5 to +3 dBm | <= 2 dB | 0.0005 | 0.585 | 0.327 | 0.291 | met |
 | detector_mismatch: the same reading with mismatch | <= 2 dB | 0.242 | 0.8 | 0.441 | 0.371 | met |
-| model_agreement: real-number model output P1dB against the transistors | <= 0.5 dB | 0.0842 | 0.118 | 0.0975 | 0.0575 | met |
+| model_agreement: real-number model output P1dB against the transistors | <= 0.5 dB | 0.0835 | 0.111 | 0.0986 | 0.0567 | met |
 | logic_bench: self-checking bench around the model | <= 0 | 0 | - | - | - | met |
 | logic_reset: outputs still unknown after reset | <= 0 | 0 | - | - | - | met |
 | flow_violations: routing, DRC and antenna violations of the routed test logic | <= 0 | 0 | - | - | - | met |
@@ -186,11 +186,11 @@ LVS and extraction of the same run.
 | output | 27204 | 223 |
 | bias | 14381 | 281 |
 
-One whole run sums 277 CPU minutes, against 200 that a two-core machine
+One whole run sums 266 CPU minutes, against 200 that a two-core machine
 allows within CI's 120 minutes. By the time each run folder took, the
-macro bench is 116 minutes of it (ten runs of about 11.6 minutes), the
-compression bench 61 (eight runs), the detector bench 59 (46 runs), the
-model bench 13 (four runs), the comparator bench 11 and the flow 7. Down
+macro bench is 110 minutes of it (ten runs of about 11 minutes), the
+compression bench 58 (eight runs), the detector bench 56 (46 runs), the
+model bench 12 (four runs), the comparator bench 11 and the flow 7. Down
 from 587 CPU minutes: the bias generator drawn in fewer, taller fingers,
 the trapezoidal rule in the macro and detector benches, and a looser step
 control in the macro bench (design notes, "CPU time of a whole run"). The
@@ -230,15 +230,16 @@ power, gain and PAE from -30 to +5 dBm in 0.25 dB steps, gain from 50 to
 70 GHz, and at tt the reading and FLAG from -10 to +8 dBm in 0.1 dB steps.
 Above the block runs' highest drive (about -5 dBm in at tt) the power sweep
 extrapolates the fitted laws. The table below gives the model bench's
-figures from `make model-params` at commit d8a08f1, whose circuits are
-those of the whole run of section 3 (which read the same figures).
+figures in the whole run of section 3. `make model-params` at d8a08f1
+made the committed parameter files from the same circuits and blocks, and
+the parameters of that run are equal to them.
 
 | Corner | Model P1dB (dBm) | Transistors (dBm) | Difference (dB) | CPU (min) |
 |---|---|---|---|---|
-| tt | 6.18 | 6.27 | 0.08 | 2.3 |
-| slow_hot | 3.42 | 3.30 | 0.12 | 2.5 |
-| slow_cold | 4.56 | 4.66 | 0.10 | 2.7 |
-| fast_cold | 8.21 | 8.27 | 0.06 | 2.6 |
+| tt | 6.18 | 6.26 | 0.08 | 2.7 |
+| slow_hot | 3.42 | 3.31 | 0.11 | 2.7 |
+| slow_cold | 4.56 | 4.66 | 0.10 | 3.3 |
+| fast_cold | 8.21 | 8.27 | 0.06 | 3.3 |
 
 The transistor figures sit 0.02 to 0.09 dB from the compression bench's,
 because the model bench holds its own 1 dB levels. In the sweep at tt
@@ -311,7 +312,7 @@ while other runs shared it, and `make test` in the whole run of section 3.
 | `make quick` | 10 s | 10 s |
 | `make sim` | 11.6 min | 11.3 min |
 | `make plots` | 42 min | 79 min |
-| `make test` in `bash .ci/run` | 42 min | 277 min (section 3) |
+| `make test` in `bash .ci/run` | 41 min | 266 min (section 3) |
 
 The other targets are listed below.
 
