@@ -6,27 +6,34 @@ caepa60 whole macro with the test logic acting
 * lands near -11 and -1.5 dBm. The top step is full drive, 3 dB above the
 * typical input P1dB. Gains and levels come from macro_drive.inc.
 *
-* TCLK runs at 1 GHz, so one reading of 17 cycles fits a step of 23 ns. The
+* TCLK runs at 1 GHz and TEST_EN rises once, 0.6 ns in, between two TCLK
+* edges. The first reading ends at the 17th edge after it, and the test
+* logic then reads again every 15 cycles, so three readings take 50 ns. The
 * test logic closes timing at 1 GHz in its flow. The high tap is selected
-* three cycles ahead of its first sample, and the deck prints how long
-* before that sample the comparator settled (settle_margin_ns) at each
-* step's own overdrive.
+* three cycles ahead of its first sample, and the deck prints how long before
+* that sample the comparator settled (settle_margin_ns) at each step's own
+* overdrive.
 *
-* Each step leads its reading by 2 ns. The first counted sample of the low
-* tap is taken 5.3 ns into the step and the middle one of five, which
-* decides, 7.3 ns in. The DET pins settle with a time constant near 3.3 ns
-* at slow_hot, and the step from -11 to -1.5 dBm crosses the low tap at
-* 55 % of its change, 2.8 ns in. The supply power is read 16.75 ns into the top
-* step. Read 30 ns into a 38 ns step it was still to drift by 0.006 % at
-* tt, and 19 ns in by 0.09 %, against the row's 0.5 %.
+* Reading k samples the low tap on the edges at 3.25 to 7.25 ns past 15k ns
+* and the high tap on those at 10.25 to 14.25 ns, and FLAG moves 0.9 ns after
+* the edge at 17.25 ns. The second step starts at 7.5 ns, once the first
+* reading's low-tap samples are in, so that its level holds 10.75 ns before
+* its own reading's first low-tap sample (the DET pins settle with 3.3 ns at
+* slow_hot). Its rise stays under the high tap, so the first reading's
+* high-tap samples read below either way. The top step starts at 29.5 ns,
+* once the second reading's high-tap samples are in, and its level holds
+* 10.75 ns before its own first high-tap sample.
 *
-* The supply power is averaged over two windows of 2 ns, 121 carrier cycles
-* and two TCLK cycles each, that end 0.4 ns before SEL falls. The logic's
-* outputs move 0.9 ns after a TCLK edge, its flow's bound for TAP_SEL at the
-* slow corner: SEL rises 0.9 ns after the 7th edge and falls 0.9 ns after
-* the 14th, and FLAG moves 0.9 ns after the 17th. Inside the windows the
-* test logic only counts, because an output's load would otherwise draw its
-* charge from VDD in one window and not the other.
+* Each step's output power is read over the 100 cycles before the next step
+* starts, or before the top step's high-tap samples end. The supply power at
+* the top step is averaged over two windows of 2 ns, 121 carrier cycles and
+* two TCLK cycles each, that end at the same time, between SEL's rise and
+* fall, where the test logic only counts, because an output's load would
+* otherwise draw its charge from VDD in one window and not the other. The
+* logic's outputs move 0.9 ns after a TCLK edge, its flow's bound for
+* TAP_SEL at the slow corner. FLAG is read 2.8 ns after the edge that loads
+* it, which leaves its buffer 0.9 ns past the 0.9 ns of the logic and the
+* 1.0 ns that it takes to charge the 1 pF pin at slow_cold.
 *
 * An AC analysis ahead of the transient would start a second Icarus instance
 * in the same process, which hung one corner, so the gain is read at the
@@ -53,10 +60,8 @@ cfl1  flag1 0 1p
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-.param lead     = 2n
-.param step     = {lead + 21n}
-.param second   = {step}
-.param third    = {2*step}
+.param second   = 7.5n
+.param third    = 29.5n
 
 * drive, each step ramped over 20 cycles
 .func emf(dbm) { 2*sqrt(2*50*1e-3*pwr(10, dbm/10)) }
@@ -70,19 +75,9 @@ rsrc  rfs rfin 50
 bgain gain_used 0 v = gain_db({vdd})
 
 * test clock at 1 GHz with 100 ps edges, rising at 0.25 ns + k ns
-* TEST_EN rises 0.6 ns after the start of each step, between two TCLK edges,
-* and the reading ends at the 17th edge after it. FLAG is read 2.8 ns later,
-* 0.2 ns before TEST_EN falls, which leaves its buffer 0.9 ns past the 0.9 ns
-* of the logic and the 1.0 ns that it takes to charge the 1 pF pin at
-* slow_cold.
 vclk  clks 0 pulse(0 {vdd_aux} 0.25n 100p 100p 0.4n 1n)
 rclk  clks tclk 50
-ven   ens 0 pwl(0 0 {lead + 0.6n} 0 {lead + 0.7n} {vdd_aux}
-+               {lead + 20.25n} {vdd_aux} {lead + 20.35n} 0
-+               {second + lead + 0.6n} 0 {second + lead + 0.7n} {vdd_aux}
-+               {second + lead + 20.25n} {vdd_aux} {second + lead + 20.35n} 0
-+               {third + lead + 0.6n} 0 {third + lead + 0.7n} {vdd_aux}
-+               {third + lead + 20.25n} {vdd_aux} {third + lead + 20.35n} 0)
+ven   ens 0 pwl(0 0 0.6n 0 0.7n {vdd_aux})
 ren   ens test_en 50
 
 * quadrature mixers for the output fundamental
@@ -103,32 +98,39 @@ set wr_vecnames
 * tt). Such a stop follows a breakpoint while the output reference sits in
 * quasi-saturation, and a given netlist and seed always run the same way;
 * the design notes ("Stops on a time step too small") have the cause.
-* Steps of at most 1.5 or 2 ps took as long as 1 ps.
-* The design notes ("CPU time of a whole run") have the runs.
+* Steps of at most 1.5 or 2 ps took as long as 1 ps, since the error
+* control sets the step there. In design runs at tt on the netlist of
+* commit d04435a, steps of at most 0.9 ps took 7 % fewer Newton iterations
+* than 1 ps, because hardly a step is then rejected, and reltol 3e-4 took
+* 22 % fewer than 1e-4. Together they read the gain within 0.02 dB and the
+* supply power within 0.12 %. The design notes ("CPU time of a whole run")
+* have the runs.
 set xtrtol=15
-option method=trap
+option method=trap reltol=3e-4
 
 save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd) v(sel) v(cmp) v(gain_used)
 save v(xsup.vccs) v(xsup.vdds) v.xsup.vcc#branch v.xsup.vdd#branch
-tran 0.5p 69n 0 1p
+tran 0.5p 50.1n 0 0.9p
 let mpwr = -(v(xsup.vccs)*v.xsup.vcc#branch + v(xsup.vdds)*v.xsup.vdd#branch)
 let m_vdd = 1e30
 let m_gain = 1e30
-meas tran m_vdd avg v(vdd) from=0 to=69n
+meas tran m_vdd avg v(vdd) from=0 to=50.1n
 meas tran m_gain find v(gain_used) at=1n
 let half = m_vdd/2
 
-* Each reading starts at its step's lead. Output power is taken over the
-* 100 cycles before the FLAG read, supply power over the 2 ns windows, and
-* the comparator's settling from the rise of SEL to the 10th TCLK edge,
-* where the first high-tap sample is taken.
+* Each reading k has its phase 0 end at 3.25 ns + 15k ns. Output power is
+* taken over the 100 cycles that end 0.1 ns before the next step, or at
+* 44.4 ns for the top step, FLAG 2.8 ns after the edge that loads it, and
+* the comparator's settling from the rise of SEL to the first counted
+* high-tap sample.
 let window = 100/60.5e9
 let swindow = 2n
-let starts = vector(3)
-let starts[0] = 2n
-let starts[1] = 25n
-let starts[2] = 48n
-let reads = starts + 20.05n
+let phases = vector(3)*15n + 2.25n
+let reads = phases + 17.8n
+let ends = vector(3)
+let ends[0] = 7.4n
+let ends[1] = 29.4n
+let ends[2] = 44.4n
 let sin_out = vector(3)
 let cos_out = vector(3)
 let flag1_v = vector(3)
@@ -139,13 +141,14 @@ let supply_prev = vector(3)
 let settle = vector(3)
 let k = 0
 while k lt 3
-  let t2 = reads[k]
+  let t2 = ends[k]
   let t1 = t2 - window
-  let s2 = starts[k] + 14.75n
+  let flag_at = reads[k]
+  let s2 = t2
   let s1 = s2 - swindow
   let s0 = s1 - swindow
-  let capture = starts[k] + 10.25n
-  let from_sel = starts[k] + 7n
+  let capture = phases[k] + 8n
+  let from_sel = phases[k] + 4.75n
   let m_s = 1e30
   let m_c = 1e30
   let m_f1 = 1e30
@@ -157,8 +160,8 @@ while k lt 3
   let m_cmp = 1e30
   meas tran m_s avg v(msin) from=$&t1 to=$&t2
   meas tran m_c avg v(mcos) from=$&t1 to=$&t2
-  meas tran m_f1 find v(flag1) at=$&t2
-  meas tran m_f0 find v(flag0) at=$&t2
+  meas tran m_f1 find v(flag1) at=$&flag_at
+  meas tran m_f0 find v(flag0) at=$&flag_at
   meas tran m_a find v(amp) at=$&t2
   meas tran m_pl avg mpwr from=$&s1 to=$&s2
   meas tran m_pp avg mpwr from=$&s0 to=$&s1
