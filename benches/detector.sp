@@ -3,11 +3,11 @@ caepa60 detector reading and window edges against output power at 60.5 GHz
 * detector.sp  drive steps at RFOUT, waveforms for the table and the edges
 * ----------------------------------------------------------------------------
 * Nine steps from -5 to +3 dBm at RFOUT, 1 dB apart, the judged range and
-* no more. detector_post.py reads the last 60 cycles of each step. The
-* first step charges the DET pins from rest and is held 12 ns, the others
-* 8 ns. The reading settles with a time constant near 3.3 ns at slow_hot,
-* the slowest corner, where these holds leave it within 0.11 dB of its
-* level 16 ns into a step.
+* no more. Each step is held until its reading settles (below), and
+* detector_post.py carries the reading of each step to its end value from
+* the last three windows of 60 cycles, as the compression bench does. The
+* reading settles with a time constant near 2.2 ns at tt and 3.3 ns at
+* slow_hot.
 *
 * Trapezoidal steps of 3 ps (5.5 a cycle) and a reltol of 1e-3. At tt they
 * read each level within 0.8 % of 1.5 ps steps, and in 58 % of their CPU
@@ -16,32 +16,26 @@ caepa60 detector reading and window edges against output power at 60.5 GHz
 * The typical table is made with the same settings.
 .include benches/fixture.inc
 
-.param hold_first = 12n
-.param hold       = 8n
-.param ramp       = {20/60.5e9}
-.func emf(dbm) {2*sqrt(0.1*pwr(10, dbm/10))}
-.func edge(k)  {hold_first + (k - 1)*hold}
+.param ramp = {20/60.5e9}
 
 * ----------------------------------------------------------------------------
 * Drive stand-in: a 50 ohm source into RFOUT and the detector, 50 ohm load.
 * Swap this part for the whole macro driven at RFIN. The tran part of the
 * deck reads only rfout, det_p, det_n and the taps; the RFOUT load figures
-* use rfsa and hold only for this stand-in.
+* use rfsa and hold only for this stand-in. The output power at RFOUT is
+* set in dBm by vlvl, each change smoothed over 0.1 ns, and the carrier
+* ramps up over its first 20 cycles.
 * ----------------------------------------------------------------------------
-vamp  amp 0 pwl(0 0 {ramp} {emf(-5)}
-+  {edge(1)} {emf(-5)} {edge(1)+ramp} {emf(-4)}
-+  {edge(2)} {emf(-4)} {edge(2)+ramp} {emf(-3)}
-+  {edge(3)} {emf(-3)} {edge(3)+ramp} {emf(-2)}
-+  {edge(4)} {emf(-2)} {edge(4)+ramp} {emf(-1)}
-+  {edge(5)} {emf(-1)} {edge(5)+ramp} {emf(0)}
-+  {edge(6)} {emf(0)} {edge(6)+ramp} {emf(1)}
-+  {edge(7)} {emf(1)} {edge(7)+ramp} {emf(2)}
-+  {edge(8)} {emf(2)} {edge(8)+ramp} {emf(3)})
+vlvl  lvls 0 dc -5
+rlvl  lvls lvl 1k
+clvl  lvl 0 100f
+bamp  amp 0 v = 2*sqrt(0.1*pwr(10, v(lvl)/10))*min(time/{ramp}, 1)
 brf   rfs 0 v = v(amp)*sin(2*pi*60.5e9*time)
 vac   rfs rfsa dc 0 ac 1
 rsrc  rfsa rfout 50
 rload rfout 0 50
 xdet  rfout det_p det_n vdd 0 detector
+bdet  mdet 0 v = v(det_p) - v(det_n)
 * ----------------------------------------------------------------------------
 
 * test path as in the macro, low tap selected
@@ -79,15 +73,92 @@ let load_kohm = 1e-3/real(ydet)
 echo "rfout_load_ff = $&load_ff"
 echo "rfout_load_kohm = $&load_kohm"
 
-* drive steps, step k ends at hold_first + k*hold
+* ----------------------------------------------------------------------------
+* Drive steps
+* ----------------------------------------------------------------------------
+* Each level is held until its reading has settled, so the holds follow
+* each corner's own time constant. Every nanosecond past the first three,
+* the last three windows of 60 cycles are taken. The level ends once they
+* move as one pole of at most 4 ns and the part still to come is under a
+* fiftieth of the reading, about a fifth of the change that 1 dB makes,
+* which the post then takes out by the same extrapolation. A level that
+* has not settled after hold_max is marked, and the post refuses the run.
 option reltol=1e-3 method=trap
-save v(rfout) v(det_p) v(det_n) v(xthr.tlo) v(xthr.thi)
-tran 3p 76n 0 3p
+save v(rfout) v(det_p) v(det_n) v(xthr.tlo) v(xthr.thi) v(mdet)
+stop when time > 3n
+tran 3p 400n 0 3p
+
+let levels    = 9
+let window    = 60/60.5e9
+let hold_min  = 3n
+let hold_step = 1n
+let hold_max  = 16n
+let ratio_max = exp(-window/4n)
+let share_max = 0.02
+let step_end  = vector(9)*0
+let settled   = vector(9)*0
+let level     = 0
+let start     = 0
+while level lt levels
+  let tnow = time[length(time) - 1]
+  let t3 = tnow
+  let t2 = t3 - window
+  let t1 = t2 - window
+  let t0 = t1 - window
+  let m_w1 = 1e30
+  let m_w2 = 1e30
+  let m_w3 = 1e30
+  meas tran m_w1 avg v(mdet) from=$&t0 to=$&t1
+  meas tran m_w2 avg v(mdet) from=$&t1 to=$&t2
+  meas tran m_w3 avg v(mdet) from=$&t2 to=$&t3
+  let done = 0
+  let early = m_w2 - m_w1
+  let late = m_w3 - m_w2
+  if late eq 0
+    let done = 1
+  end
+  if early*late gt 0
+    let ratio = late/early
+    if ratio le ratio_max
+      let still = abs(late*ratio/(1 - ratio))
+      if still le share_max*abs(m_w3)
+        let done = 1
+      end
+    end
+  end
+  if tnow - start ge hold_max - 1p
+    let done = 1
+    let settled[level] = -1
+  end
+  if (m_w1 gt 1e29) | (m_w2 gt 1e29) | (m_w3 gt 1e29)
+    let done = 1
+    let settled[level] = -2
+  end
+  if done
+    let step_end[level] = tnow
+    if settled[level] eq 0
+      let settled[level] = 1
+    end
+    let level = level + 1
+    let start = tnow
+    let tend = tnow + hold_min
+    if level lt levels
+      let next_dbm = level - 5
+      alter vlvl dc = $&next_dbm
+    end
+  else
+    let tend = tnow + hold_step
+  end
+  if level lt levels
+    delete all
+    stop when time > $&tend
+    resume
+  end
+end
 wrdata detector.txt v(rfout) v(det_p) v(det_n) v(xthr.tlo) v(xthr.thi)
 
 let nominal_dbm = vector(9) - 5
-let step_end = 12n + 8n*vector(9)
 setscale nominal_dbm
-wrdata detector_steps.txt step_end
+wrdata detector_steps.txt step_end settled
 .endc
 .end

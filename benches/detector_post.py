@@ -12,6 +12,7 @@ from measure.errors import MeasureError
 
 CARRIER_HZ = 60.5e9
 WINDOW_S   = 60 / CARRIER_HZ
+TAU_MAX_S  = 4e-9           # slowest DET pin settling, at slow_hot
 TABLE      = "benches/detector_table.csv"
 BUILT      = "detector_table.csv"
 COMMAND    = "make detector-table (python3 benches/detector_table.py)"
@@ -20,14 +21,22 @@ COLUMNS    = ("v(rfout)", "v(det_p)", "v(det_n)", "v(xthr.tlo)", "v(xthr.thi)")
 
 run = os.environ["SIGNOFF_DIR"]
 wave = waveform.read_wrdata(os.path.join(run, "detector.txt"), COLUMNS)
-steps = waveform.read_wrdata(os.path.join(run, "detector_steps.txt"), ("step_end",))
+steps = waveform.read_wrdata(os.path.join(run, "detector_steps.txt"), ("step_end", "settled"))
 nominal = steps["nominal_dbm"]
 if nominal.shape != STEPS_DBM.shape or (np.abs(nominal - STEPS_DBM) > 1e-9).any():
     raise MeasureError(f"detector_steps.txt lists {nominal}, expected {STEPS_DBM}")
 
+# the deck marks a step that never settled with -1 and a failed meas with -2
+unsettled = nominal[steps["settled"] != 1]
+if unsettled.size:
+    raise MeasureError(f"the steps at {unsettled} dBm did not settle in the deck")
+
 time, ends = wave["time"], steps["step_end"]
-pout, reading = detector.step_readings(time, wave["v(rfout)"], wave["v(det_p)"],
-                                       wave["v(det_n)"], ends, WINDOW_S, CARRIER_HZ)
+pout, reading = detector.settled_readings(time, wave["v(rfout)"], wave["v(det_p)"],
+                                          wave["v(det_n)"], ends, WINDOW_S, CARRIER_HZ,
+                                          TAU_MAX_S)
+holds = np.diff(np.concatenate([[0.0], ends]))
+print("# holds (ns): " + " ".join(f"{1e9 * hold:.1f}" for hold in holds))
 
 # The table this run would make is written ahead of any lookup, so that a
 # stale or missing committed table can still be remade from it.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import waveform
+from measure import compression, waveform
 from measure.errors import MeasureError
 
 HEADER    = "reading_mv,pout_dbm"
@@ -115,27 +115,30 @@ def worst_error(read_dbm, true_dbm):
 # Drive steps
 # ----------------------------------------------------------------------------
 
-def step_readings(t, rfout, det_p, det_n, step_end, window_s, freq):
-    """Output power (dBm) and reading (mV) over the last window of each step.
+def settled_readings(t, rfout, det_p, det_n, step_end, window_s, freq, tau_max_s):
+    """Output power (dBm) and settled reading (mV) of each step.
 
-    The power is that of the fundamental of rfout in 50 ohm, the reading the
-    mean of det_p - det_n over the same window.
+    The power is that of the fundamental of rfout over the last window. The
+    reading is carried to its end value from the means of det_p - det_n
+    over the last three windows, as a single pole of at most tau_max_s.
     """
     step_end = np.asarray(step_end, dtype=float).ravel()
     if step_end.size == 0:
         raise DetectorError("no drive steps")
     if (np.diff(step_end) <= 0).any():
         raise DetectorError("step ends do not rise")
-    if step_end[0] - window_s < 0:
-        raise DetectorError("the first step is shorter than the window")
+    starts = np.concatenate([[0.0], step_end[:-1]])
+    if (step_end - 3 * window_s < starts).any():
+        raise DetectorError("a step is shorter than three windows")
 
     difference = np.asarray(det_p, dtype=float) - np.asarray(det_n, dtype=float)
     pout = np.empty(step_end.size)
     reading = np.empty(step_end.size)
     for k, end in enumerate(step_end):
-        start = end - window_s
-        pout[k] = waveform.power_dbm(waveform.fundamental(t, rfout, freq, start, end))
-        reading[k] = 1e3 * waveform.window_mean(t, difference, start, end)
+        pout[k] = waveform.power_dbm(waveform.fundamental(t, rfout, freq, end - window_s, end))
+        first, middle, last = (waveform.window_mean(t, difference, end - (n + 1) * window_s,
+                                                    end - n * window_s) for n in (2, 1, 0))
+        reading[k] = 1e3 * compression.settled_value(first, middle, last, window_s, tau_max_s)
     return pout, reading
 
 

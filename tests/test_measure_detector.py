@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from measure.detector import (DetectorError, edge_power, lookup, read_table, step_means, step_readings,
-                              worst_error, write_table)
+from measure.detector import (DetectorError, edge_power, lookup, read_table, settled_readings,
+                              step_means, worst_error, write_table)
 from measure.errors import MeasureError
 
 FREQUENCY = 60.5e9
@@ -122,36 +122,79 @@ def test_worst_error_of_bad_input_fails(read, true):
 # Drive steps
 # ----------------------------------------------------------------------------
 
-def test_step_readings_known_signal():
-    t = np.arange(0, 4e-9, 1 / (FREQUENCY * 64))
-    ends = np.array([2e-9, 4e-9 - 1e-12])
-    high = t > 2e-9
-    amplitude = np.where(high, 0.5, 0.1)                  # +4 dBm, then -10 dBm before it
-    rfout = amplitude * np.cos(2 * np.pi * FREQUENCY * t)
-    det_p = 0.1 + np.where(high, 0.3, 0.12)
-    det_n = np.full_like(t, 0.1)
+WINDOW = 60 / FREQUENCY
 
-    pout, reading = step_readings(t, rfout, det_p, det_n, ends, 60 / FREQUENCY, FREQUENCY)
+
+def settling_steps(tau=1e-9, hold=5e-9, finals=(0.12, 0.30), start=0.03):
+    """Two drive steps whose reading settles as one pole towards each final."""
+    t = np.arange(0, 2 * hold, 1 / (FREQUENCY * 64))
+    second = t > hold
+    amplitude = np.where(second, 0.5, 0.1)                # -10 dBm, then +4 dBm
+    rfout = amplitude * np.cos(2 * np.pi * FREQUENCY * t)
+    reading = np.where(second,
+                       finals[1] + (finals[0] - finals[1]) * np.exp(-(t - hold) / tau),
+                       finals[0] + (start - finals[0]) * np.exp(-t / tau))
+    det_n = np.full_like(t, 0.1)
+    return t, rfout, det_n + reading, det_n, np.array([hold, 2 * hold - 1e-12])
+
+
+def test_settled_readings_known_signal():
+    t, rfout, det_p, det_n, ends = settling_steps()
+
+    pout, reading = settled_readings(t, rfout, det_p, det_n, ends, WINDOW, FREQUENCY, 4e-9)
 
     assert pout == pytest.approx([10 * np.log10(0.1**2 / 100 / 1e-3),
                                   10 * np.log10(0.5**2 / 100 / 1e-3)], abs=0.01)
-    assert reading == pytest.approx([120.0, 300.0], rel=1e-3)
+    assert reading == pytest.approx([120.0, 300.0], rel=2e-3)
 
 
-def test_step_readings_truncated_waveform_fails():
-    t = np.arange(0, 1e-9, 1 / (FREQUENCY * 64))
-    wave = np.cos(2 * np.pi * FREQUENCY * t)
+def test_settled_readings_carry_an_unsettled_step_to_its_end():
+    t, rfout, det_p, det_n, ends = settling_steps(tau=2e-9)
+
+    _, settled = settled_readings(t, rfout, det_p, det_n, ends, WINDOW, FREQUENCY, 4e-9)
+    last = 1e3 * (det_p - det_n)[np.searchsorted(t, ends) - 1]
+
+    assert settled == pytest.approx([120.0, 300.0], rel=2e-3)
+    assert last[1] < 295.0
+
+
+def test_settled_readings_hold_a_slow_pole_to_its_bound():
+    t, rfout, det_p, det_n, ends = settling_steps(tau=3e-9)
+
+    _, bounded = settled_readings(t, rfout, det_p, det_n, ends, WINDOW, FREQUENCY, 1e-9)
+    _, free = settled_readings(t, rfout, det_p, det_n, ends, WINDOW, FREQUENCY, 4e-9)
+
+    assert bounded[1] < free[1] - 5.0
+    assert free[1] == pytest.approx(300.0, rel=2e-3)
+
+
+def test_settled_readings_keep_the_sign():
+    t, rfout, det_p, det_n, ends = settling_steps()
+
+    _, reading = settled_readings(t, rfout, det_n, det_p, ends, WINDOW, FREQUENCY, 4e-9)
+
+    assert reading == pytest.approx([-120.0, -300.0], rel=2e-3)
+
+
+def test_settled_readings_short_step_fails():
+    t, rfout, det_p, det_n, _ = settling_steps()
+
+    with pytest.raises(DetectorError, match="shorter than three windows"):
+        settled_readings(t, rfout, det_p, det_n, [2.5 * WINDOW, 5e-9], WINDOW, FREQUENCY, 4e-9)
+
+
+def test_settled_readings_truncated_waveform_fails():
+    t, rfout, det_p, det_n, _ = settling_steps()
 
     with pytest.raises(MeasureError):
-        step_readings(t, wave, wave, wave, [0.5e-9, 2e-9], 20 / FREQUENCY, FREQUENCY)
+        settled_readings(t, rfout, det_p, det_n, [5e-9, 20e-9], WINDOW, FREQUENCY, 4e-9)
 
 
-def test_step_readings_falling_ends_fail():
-    t = np.arange(0, 4e-9, 1 / (FREQUENCY * 64))
-    wave = np.cos(2 * np.pi * FREQUENCY * t)
+def test_settled_readings_falling_ends_fail():
+    t, rfout, det_p, det_n, _ = settling_steps()
 
     with pytest.raises(DetectorError, match="do not rise"):
-        step_readings(t, wave, wave, wave, [3e-9, 2e-9], 20 / FREQUENCY, FREQUENCY)
+        settled_readings(t, rfout, det_p, det_n, [8e-9, 5e-9], WINDOW, FREQUENCY, 4e-9)
 
 
 # ----------------------------------------------------------------------------
