@@ -10,14 +10,16 @@ caepa60 compression at 60.5 GHz
 * least 20 dB under the input P1dB whenever the output P1dB is above -4 dBm.
 * Two detector levels follow at about -4 and 0 dBm out, then a scan in 1 dB
 * steps of 0.6 ns finds the crossing roughly. The settled levels step 1 dB
-* from 2.5 dB under that estimate until 2 dB past the crossing, 4 ns each,
+* from 2 dB under that estimate until 1 dB past the crossing, 4 ns each,
 * which the two settling rows judge at the levels either side of P1dB.
 *
-* Trapezoidal steps of at most 0.5 ps, reltol 1e-4. Gear damps the
+* Trapezoidal steps of at most 0.5 ps, reltol 3e-4. Gear damps the
 * network (the small-signal gain read 0.39 dB low at 1 ps), and reltol 1e-3
 * moved P1dB by up to 0.3 dB from one step size to the next. At tt, 0.5 ps
-* read P1dB 0.14 dB under a 0.125 ps run.
-.options reltol=1e-4 method=trap
+* read P1dB 0.14 dB under a 0.125 ps run, and reltol 3e-4 read it within
+* 0.002 dB and PAE within 0.01 point of reltol 1e-4 in 17 % fewer Newton
+* iterations.
+.options reltol=3e-4 method=trap
 
 xdut  rfin rfout vcc vdd 0 iref det_p det_n sel selb cmp caepa60
 xsup  vcc vdd iref 0 supplies
@@ -184,7 +186,7 @@ while n lt levels_max
         end
       end
       if crossed
-        if pin_set ge pin_cross + 2
+        if pin_set ge pin_cross + 1
           let done = 1
         end
       end
@@ -206,7 +208,7 @@ while n lt levels_max
         let fraction = (gain_before - target)/(gain_before - gain_now)
         let estimate = pin_before + fraction*(pin_set - pin_before)
         let phase = 3
-        let pin_set = estimate - 2.5
+        let pin_set = estimate - 2
         let hold = settled_hold
       else
         if phase eq 1
