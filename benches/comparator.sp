@@ -83,9 +83,10 @@ echo "tap_low_mv = $tap_low"
 echo "comparator_ua = $comparator_ua"
 
 * Phase 1 walks from the low tap to the high tap in 20 mV steps. Phase 2
-* steps up from the high tap by 40 mV until a level fails, then halves the
-* interval four times, so the edge is known to 2.5 mV; phase 3 does the same
-* downward from the low tap. Levels are in mV.
+* steps up from the high tap, 40 mV first and twice as far after each pass,
+* until a level fails or 1 V passes, then halves the interval between the
+* last pass and the first fail until it is 2.5 mV; phase 3 does the same
+* downward from the low tap to -100 mV. Levels are in mV.
 set phase = 1
 set level = "$tap_low"
 set inside = 1
@@ -93,7 +94,7 @@ set delay = 0
 set good = "$tap_high"
 set bad = 0
 set found = 0
-set splits = 0
+set stride = 40
 set done = 0
 while $done = 0
   let volts = $level/1000
@@ -132,12 +133,15 @@ while $done = 0
     end
     if abs($level - $tap_high) < 1e-3
       set phase = 2
+      set stride = 40
       let next = $tap_high + 40
     end
   else
-    let step = 40
+    let sense = 1
+    let bound = 1000
     if $phase = 3
-      let step = -40
+      let sense = -1
+      let bound = -100
     end
     if ok
       set good = "$level"
@@ -145,28 +149,34 @@ while $done = 0
       set bad = "$level"
       set found = 1
     end
-    let next = $level + step
-    if ($level > 1000) | ($level < -100)
-      set found = 1
-      set splits = 4
-    end
+    let edge_known = 0
     if $found
-      if $splits = 4
-        if $phase = 2
-          set edge_high = "$good"
-          set phase = 3
-          set good = "$tap_low"
-          set found = 0
-          set splits = 0
-          let next = $tap_low - 40
-        else
-          set edge_low = "$good"
-          set done = 1
-        end
+      let next = ($good + $bad)/2
+      if abs($good - $bad) < 2.5001
+        let edge_known = 1
+      end
+    else
+      let doubled = 2*$stride
+      set stride = "$&doubled"
+      let next = $level + sense*$stride
+      if abs($level - bound) < 1e-3
+        let edge_known = 1
+      end
+      if sense*(next - bound) > 0
+        let next = bound
+      end
+    end
+    if edge_known
+      if $phase = 2
+        set edge_high = "$good"
+        set phase = 3
+        set good = "$tap_low"
+        set found = 0
+        set stride = 40
+        let next = $tap_low - 40
       else
-        let splits = $splits + 1
-        set splits = "$&splits"
-        let next = ($good + $bad)/2
+        set edge_low = "$good"
+        set done = 1
       end
     end
   end
