@@ -18,8 +18,9 @@ RUNS     = "build/signoff/*/spec/detector/tt/detector_table.csv"
 
 # detector_post.py writes the table of its own run before it reads the
 # committed one, so a stale table is remade even when the post fails on it.
-# The copy must come from this run. make test writes it under build/ first,
-# and signoff compares that copy byte for byte with the committed table.
+# The copy must come from this run. In a whole sign-off run the rebuilt
+# check compares the table of that run's own detector bench at tt with the
+# committed one.
 start = time.time()
 result = subprocess.run(SIMULATE)
 fresh = [path for path in Path().glob(RUNS) if path.stat().st_mtime >= start]
