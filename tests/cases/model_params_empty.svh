@@ -1,1 +1,1 @@
-// written by hand: no parameter at all
+// Test input: no parameter at all

@@ -1,3 +1,3 @@
-// written by hand: one parameter set twice
+// Test input: one parameter set twice
 localparam real g_drv = 1.83836;
 localparam real g_drv = 1.9;

@@ -1,4 +1,4 @@
-// written by hand: round values for the model's known-answer tests
+// Test input: round values for the model's known-answer tests
 localparam real g_drv    = 2.0;
 localparam real f1_drv   = 60.5e9;
 localparam real q1_drv   = 2.0;
