@@ -9,7 +9,7 @@ include rtl/rtl.mk
 include model/model.mk
 include flow/flow.mk
 
-.PHONY: all test pytest signoff pending sim quick plots bench flow layout layout-pictures crossings crossings-% detector-table build/detector_table.csv model-params model-sweeps model-sweeps-rebuilt clean
+.PHONY: all environment test pytest signoff pending sim quick plots bench flow layout layout-pictures crossings crossings-% detector-table build/detector_table.csv model-params model-sweeps model-sweeps-rebuilt clean
 
 all: rtl-cosim
 
@@ -19,13 +19,13 @@ all: rtl-cosim
 # Every configuration except the locked limits, then the open items, which
 # are printed whether sign-off passed or not.
 
-test: pytest
+test: environment pytest
 	@status=0; $(MAKE) -s signoff || status=1; $(MAKE) -s pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl-cosim layout build/detector_table.csv model-sweeps-rebuilt
+signoff: environment rtl-cosim layout build/detector_table.csv model-sweeps-rebuilt
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -35,18 +35,29 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
+# Machine
+# ----------------------------------------------------------------------------
+# The environment names the layout script's Python and the stock OpenROAD
+# flow. Neither has a default, so a target that needs one stops here.
+need_python = $(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set, it must name a Python with the klayout module))
+need_flow   = $(if $(FLOW_HOME),,$(error FLOW_HOME is not set, it must name the OpenROAD flow folder))
+
+environment:
+	@: $(need_python) $(need_flow)
+
+# ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
 # The GDS goes to build/layout and is never committed; the pictures in doc/
-# are committed and made again on request. The script needs a Python with
-# the klayout module.
-KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# are committed and made again on request.
 
 layout:
-	PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py
+	@: $(need_python)
+	PDK=ihp-sg13g2 $(PYTHON_EXE) layout/draw_core.py
 
 layout-pictures:
-	PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py --pictures
+	@: $(need_python)
+	PDK=ihp-sg13g2 $(PYTHON_EXE) layout/draw_core.py --pictures
 
 # ----------------------------------------------------------------------------
 # Design runs
@@ -63,7 +74,8 @@ quick: build/layout/core.gds
 
 # drawn once for the design runs, again after a change of the script
 build/layout/core.gds: layout/draw_core.py
-	@PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py > /dev/null
+	@: $(need_python)
+	@PDK=ihp-sg13g2 $(PYTHON_EXE) layout/draw_core.py > /dev/null
 
 # Datasheet plots, from the run folders of three benches at the four
 # corners, two simulations at a time. The plots stop before drawing while

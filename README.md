@@ -333,7 +333,10 @@ The datasheet's tables are remade from the folder of a whole run with
 which needs the klayout module for the core outline.
 
 `.ci/run` installs the Python packages, checks the tools and runs
-`make test`.
+`make test`. The environment must name the Python with the klayout module
+(`PYTHON_EXE`) and the OpenROAD flow folder (`FLOW_HOME`). Neither has a
+default, and `.ci/run`, `make test` and every target that needs one stop
+with an error while it is unset.
 
 ## 7. Tools
 
