@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # Prints, as Markdown, every [[spec]] row of every configuration in signoff/
 # with its worst value at each corner, read from build/signoff/NAME of the
-# last `signoff run`, and the run's mark for the row from report.json.
+# last `signoff run`, and the run's mark for the row from report.json:
+# binding rows from the items of its spec check, stretch rows from its notes.
 # With --datasheet it prints the reStructuredText parts that
 # doc/datasheet.rst includes instead.
 #
@@ -18,6 +19,7 @@ import json
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -29,6 +31,8 @@ from doc.plots import read_figures
 
 CORNERS    = ("tt", "slow_hot", "slow_cold", "fast_cold")
 MARKS      = {"pass": "met", "fail": "not met"}
+STRETCH    = {"met": "met (stretch)", "missed": "not met (stretch)",
+              "not measured": "not measured (stretch)"}
 DRAWN      = ("driver", "output", "bias")
 MU0        = 4e-7 * math.pi
 COIL_WIDTH = 5.0       # um of TopMetal2, as the coil model's wire estimate
@@ -60,14 +64,31 @@ def worst(values, row):
     return min(values) if "min" in row else max(values)
 
 
-def within(value, row):
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+def marks(report, rows):
+    """Mark of every row, as signoff's report gives it."""
+    names = [row["name"] for row in rows]
+    if "spec" in report.get("not_run", []):
+        return {name: "not run" for name in names}
+    spec = report.get("checks", {}).get("spec")
+    if spec is None:
+        raise SystemExit(f"{report.get('name')}: report.json has no spec check")
 
+    # Stretch rows gate nothing, so signoff gives them no item and writes
+    # their outcome as a note instead.
+    found = {item["name"]: MARKS.get(item["status"], item["status"])
+             for item in spec.get("items", [])}
+    for note in spec.get("notes", []):
+        if not note.startswith("stretch row "):
+            continue
+        match = re.match(r"stretch row (\S+), (met|missed|not measured)\b", note)
+        if not match:
+            raise SystemExit(f"{report.get('name')}: unread note '{note}'")
+        found[match.group(1)] = STRETCH[match.group(2)]
 
-def marks(report):
-    found = {}
-    for item in report["checks"].get("spec", {}).get("items", []):
-        found[item["name"]] = item["status"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"{report.get('name')}: report.json has no mark for "
+                         + ", ".join(missing))
     return found
 
 
@@ -84,7 +105,7 @@ def table(config, run):
             values[record["row"]][corner].append(float(record["value"]))
             extracted[record["row"]] |= record.get("netlist") == "layout"
     report = json.loads((run / "report.json").read_text())
-    status = marks(report)
+    status = marks(report, rows)
 
     print(f"Configuration `{config.stem}`, verdict {report['verdict']}:")
     print()
@@ -96,13 +117,8 @@ def table(config, run):
         tag = " x" if extracted[name] else ""
         cells = [f"{worst(found[corner], row):.3g}{tag}" if found.get(corner) else "-"
                  for corner in CORNERS]
-        if row.get("stretch"):
-            mark = ("met" if all(within(worst(found[corner], row), row) for corner in found)
-                    else "not met") + " (stretch)" if found else "not run (stretch)"
-        else:
-            mark = MARKS.get(status.get(name), status.get(name, "not run"))
         print(f"| {name}: {row.get('about', '')} | {limit_text(row)} | "
-              + " | ".join(cells) + f" | {mark} |")
+              + " | ".join(cells) + f" | {status[name]} |")
     print()
 
 
@@ -190,7 +206,7 @@ def row_table(config, run, names, reasons):
     rows = [row for row in config_rows(config) if row["name"] in names]
     values, netlists = read_values(run)
     report = json.loads((run / "report.json").read_text())
-    status = marks(report)
+    status = marks(report, rows)
     entries = []
     for row in rows:
         name = row["name"]
@@ -200,15 +216,12 @@ def row_table(config, run, names, reasons):
         every = [value for corner in found.values() for value in corner]
         if not every:
             reason = reasons.get(f"{config.stem}:spec:{name}", "")
-            mark = "no figure yet" + (f", {reason}" if reason else "")
+            mark = f"{status[name]}, no figure" + (f", {reason}" if reason else "")
             entries.append([f"``{name}``: {escape(row.get('about', ''))}",
                             escape(limit_text(row))] + cells
                            + ["-", "-", escape(mark)])
             continue
-        if row.get("stretch"):
-            mark = "met (stretch)" if margin(every, row) >= 0 else "not met (stretch)"
-        else:
-            mark = MARKS.get(status.get(name), status.get(name, "not run"))
+        mark = status[name]
         entries.append([f"``{name}``: {escape(row.get('about', ''))}", escape(limit_text(row))]
                        + cells + [f"{margin(every, row):+.3g}" + (f" {row['unit']}"
                                                                  if row.get("unit") else ""),
@@ -275,8 +288,21 @@ def core_outline(path):
     return box.width(), box.height()
 
 
+def project_of(root):
+    """The checkout that holds signoff's build folder ROOT."""
+    return Path(root).resolve().parent.parent
+
+
+def project_path(path, project):
+    """PATH as the project names it, for the generated file's first line."""
+    try:
+        return Path(path).resolve().relative_to(project).as_posix()
+    except ValueError:
+        raise SystemExit(f"{path}: outside the project that holds the run") from None
+
+
 def commit_of(root):
-    project = Path(root).resolve().parent.parent
+    project = project_of(root)
     result = subprocess.run(["git", "-C", str(project), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -356,6 +382,13 @@ def datasheet(root, run_text, layout_dir, command):
     print("\n".join(parts))
 
 
+def datasheet_command(root, run_text, layout):
+    """The command line of the datasheet parts, its folders relative to the project."""
+    project = project_of(root)
+    return " ".join(["python3 doc/results.py", project_path(root, project), "--datasheet",
+                     "--run", shlex.quote(run_text), "--layout", project_path(layout, project)])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Results tables of a sign-off run.")
     parser.add_argument("root", nargs="?", default="build/signoff", help="signoff's build folder")
@@ -369,9 +402,8 @@ def main(argv=None):
     if args.datasheet:
         if not args.run:
             raise SystemExit("--datasheet needs --run")
-        command = "python3 doc/results.py " + " ".join(
-            f"'{word}'" if " " in word else word for word in (argv or sys.argv[1:]))
-        datasheet(root, args.run, args.layout or root.parent / "layout", command)
+        layout = Path(args.layout) if args.layout else root.parent / "layout"
+        datasheet(root, args.run, layout, datasheet_command(root, args.run, layout))
         return
 
     configs = sorted(path for path in Path("signoff").glob("*.toml")

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from doc.results import (coil_spirals, escape, loop_inductance_ph, loop_radius_um, macro_outline,
-                         margin, pending_reasons, read_values, source)
+from doc.results import (coil_spirals, datasheet_command, escape, loop_inductance_ph,
+                         loop_radius_um, macro_outline, margin, marks, pending_reasons,
+                         read_values, source)
 
 AMPLIFIER = """\
 xlin  db dbr coil l=0 wire=45                        $ wire alone
@@ -95,6 +96,86 @@ def test_pending_reasons(tmp_path):
 def test_escape_for_table_cells():
     assert escape("least |S21| from 59 to 62 GHz") == r"least \|S21\| from 59 to 62 GHz"
     assert escape("a*b `c` d_ e_f") == r"a\*b \`c\` d\_ e_f"
+
+
+# ----------------------------------------------------------------------------
+# Marks from signoff's report
+# ----------------------------------------------------------------------------
+# The notes are in the form that signoff 1.6c writes for stretch rows.
+
+ROWS = [{"name": "gain", "min": 10}, {"name": "pae", "min": 6},
+        {"name": "p1db_stretch", "min": 6, "stretch": True},
+        {"name": "gain_temperature_spread", "max": 4, "stretch": True}]
+
+
+def report(items, notes, not_run=()):
+    return {"name": "caepa60", "verdict": "PASS", "not_run": list(not_run),
+            "checks": {"spec": {"status": "pass", "items": items, "notes": notes}}}
+
+
+ITEMS = [{"name": "gain", "status": "pass", "text": "12.2 dB (at least 10) at slow_hot"},
+         {"name": "pae", "status": "fail", "text": "5.9 % (at least 6) at slow_hot"}]
+NOTES = ["stretch row p1db_stretch, met on the layout: 6.3 dBm (at least 6) at tt",
+         "stretch row gain_temperature_spread, missed on the schematic: 4.10232 dB "
+         "(at most 4) at tt",
+         "detector, threshold, comparator: simulated from the SPICE netlist"]
+
+
+def test_marks_of_binding_and_stretch_rows():
+    assert marks(report(ITEMS, NOTES), ROWS) == {
+        "gain": "met", "pae": "not met", "p1db_stretch": "met (stretch)",
+        "gain_temperature_spread": "not met (stretch)"}
+
+
+def test_stretch_row_not_measured():
+    notes = [NOTES[0], "stretch row gain_temperature_spread, not measured: 1 of 1 runs gave no "
+                       "value: at tt, no line 'gain_spread_db = number' was printed"]
+
+    assert marks(report(ITEMS, notes), ROWS)["gain_temperature_spread"] \
+        == "not measured (stretch)"
+
+
+def test_marks_when_spec_not_run():
+    found = marks({"name": "caepa60", "not_run": ["spec"], "checks": {}}, ROWS)
+    assert set(found.values()) == {"not run"}
+
+
+@pytest.mark.parametrize("items, notes", [
+    (ITEMS, NOTES[:1]),
+    (ITEMS[:1], NOTES),
+    (ITEMS, NOTES + ["stretch row gain, judged: 1 dB"]),
+])
+def test_missing_or_unread_mark_fails(items, notes):
+    with pytest.raises(SystemExit):
+        marks(report(items, notes), ROWS)
+
+
+def test_report_without_spec_check_fails():
+    with pytest.raises(SystemExit):
+        marks({"name": "caepa60", "not_run": [], "checks": {}}, ROWS)
+
+
+# ----------------------------------------------------------------------------
+# Command line of the datasheet parts
+# ----------------------------------------------------------------------------
+
+def test_datasheet_command_relative_to_project(tmp_path):
+    for folder in ("signoff", "layout"):
+        (tmp_path / "clone" / "build" / folder).mkdir(parents=True)
+    build = tmp_path / "clone" / "build"
+
+    command = datasheet_command(build / "signoff", "the run's words", build / "layout")
+    assert command == ("python3 doc/results.py build/signoff --datasheet "
+                       "--run 'the run'\"'\"'s words' --layout build/layout")
+    assert str(tmp_path) not in command
+
+
+def test_datasheet_command_layout_outside_project_fails(tmp_path):
+    (tmp_path / "clone" / "build" / "signoff").mkdir(parents=True)
+    (tmp_path / "elsewhere").mkdir()
+
+    with pytest.raises(SystemExit):
+        datasheet_command(tmp_path / "clone" / "build" / "signoff", "run", tmp_path / "elsewhere")
 
 
 # ----------------------------------------------------------------------------
