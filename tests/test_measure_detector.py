@@ -172,6 +172,17 @@ def test_edge_between_steps_is_exact_for_a_power_law():
     assert edge == pytest.approx(-5 + SLOPE_DB * np.log10(150.0 / 113.8), abs=1e-9)
 
 
+def test_edge_reads_the_pair_that_brackets_it():
+    # The law bends at -2 and -1 dBm, so only the pair of steps either side of
+    # the crossing at -1.6 dBm gives it exactly.
+    reading = power_law(STEPS_DBM)
+    below, above = STEPS_DBM < -2, STEPS_DBM > -1
+    reading[below] = power_law(-2) * 10 ** ((STEPS_DBM[below] + 2) / 40.0)
+    reading[above] = power_law(-1) * 10 ** ((STEPS_DBM[above] + 1) / 8.0)
+
+    assert edge_power(STEPS_DBM, reading, power_law(-1.6)) == pytest.approx(-1.6, abs=1e-9)
+
+
 def test_edge_moves_up_with_a_doubled_tap():
     low = edge_power(STEPS_DBM, power_law(STEPS_DBM), 120.0)
     high = edge_power(STEPS_DBM, power_law(STEPS_DBM), 240.0)
