@@ -95,21 +95,22 @@ C ?= tt
 bench: rtl-cosim
 	$(SIGNOFF) sim signoff/caepa60.toml $(B) --corner $(C) --samples 0
 
-# Crossed corners, outside CI. The three benches run side by side with
-# make -j3, each over all crossed corners in one call. The output is
-# committed as doc/crossings.txt.
+# Crossed corners, outside CI. Each bench runs over all crossed corners in
+# one call, two benches at a time, and its section of doc/crossings.txt is
+# replaced by the new output with the commit it was made at. A failed run
+# fails the target once every section is written. Some benches alone:
+# make crossings CROSSING_BENCHES="comparator startup"
 CROSSINGS := tt_low,tt_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow
-CROSSING_BENCHES := sparams compression detector
+CROSSING_BENCHES := sparams compression detector comparator startup biasloop
 
-crossings:
+crossings: rtl-cosim build/layout/core.gds
 	@rm -rf build/crossings && mkdir -p build/crossings
-	$(MAKE) -j3 $(addprefix crossings-,$(CROSSING_BENCHES))
-	@{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --corner CORNERS --samples 0"; \
-	   cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES))); } > doc/crossings.txt
+	@$(MAKE) -j2 $(addprefix crossings-,$(CROSSING_BENCHES))
+	@$(PYTHON) benches/crossings_record.py doc/crossings.txt build/crossings $(CROSSING_BENCHES)
 
 crossings-%:
 	@$(SIGNOFF) sim benches/crossings.toml $* --corner $(CROSSINGS) --samples 0 -j 1 \
-	    > build/crossings/$*.txt 2>&1 || echo "$*: run failed" >> build/crossings/$*.txt
+	    > build/crossings/$*.txt 2>&1; echo $$? > build/crossings/$*.status
 
 # the committed typical table, remade after a change to the detector path
 detector-table: rtl-cosim
