@@ -1,9 +1,11 @@
-===================
+====================
 caepa60 design notes
-===================
+====================
 
 Each design failure met while building caepa60 is kept here with its cause
-and its fix, in the order it was met.
+and its fix, in the order it was met. A size or figure in a note is that of
+its own time and run. The present sizes are those of the cells, and the
+present figures those of the run in README section 3.
 
 1. Low-frequency instability of the first RF chain
 ===================================================
@@ -11,18 +13,21 @@ and its fix, in the order it was met.
 The first chain, with plain 2 pF returns under the two shunt coils and no
 base resistors, had a Rollett K of -6.5 at 18 GHz. The shunt coils resonate
 with their return capacitors well below the band, where the HBTs have far
-more gain than at 60 GHz. An rppd of about 2 to 3.5 ohm now damps each
-return, the supply feeds have series rppd and damped decoupling, and each
-driver device has a 37 ohm base resistor bypassed by 240 fF, so that the
-resistor acts below the band and costs little gain inside it.
+more gain than at 60 GHz. An rppd now damps each return (xrret in
+``cells/driver.spice`` and ``cells/output.spice``), the supply feeds have
+series rppd and damped decoupling, and each driver device has a series base
+resistor bypassed by a MIM (xrs1, xcs1 and their twins in
+``cells/driver.spice``), so that the resistor acts below the band and costs
+little gain inside it.
 
 2. Reference collector near saturation
 ======================================
 
 With a 20 um helper follower the reference collector sat at 0.27 V at
 typical, because the follower's Vgs took most of the bias line voltage. The
-helper PMOS is now 80 um wide at minimum length, which puts the collector
-near 0.4 V.
+helper PMOS was widened to 80 um at minimum length, which put the collector
+near 0.4 V. Its present size is that of xmho and xmhd in
+``cells/bias.spice``.
 
 3. Starved PMOS mirror at slow_hot
 ==================================
@@ -30,8 +35,8 @@ near 0.4 V.
 With a 5 um PMOS unit at 100 uA, the mirror diode needed 0.97 V of Vgs at
 slow_hot, left the six-fold copy too little drain voltage and gave the
 references 345 uA in place of 600 uA, so both stages idled at 0.61 of their
-design current. The unit is now 20 um (four fingers of 5 um), and every
-copy is made of the same finger.
+design current. The unit was made 20 um (four fingers of 5 um), with every
+copy made of the same finger. Section 22 has its present drawing.
 
 4. Gain below 10 dB at slow_hot
 ===============================
@@ -41,9 +46,10 @@ was 9.2 dB at slow_hot, while fast_cold had 19 dB and a K of only 1.28. The
 gain fell by 0.45 dB/GHz through the band because the 12.5 ohm driver base
 resistors and the device input capacitance made a pole near the band.
 Raising the density alone bought 0.9 dB and cost the fast_cold match. The
-base resistors are now bypassed above the band, the driver runs at
-0.8 mA per emitter and the output stage at 0.7 mA per emitter, and the
-matching was tuned at all four corners at once. A temperature-compensating
+base resistors were then bypassed above the band, the driver set to
+0.8 mA per emitter and the output stage to 0.7 mA per emitter, and the
+matching tuned at all four corners at once. The mirror ratios of
+``cells/bias.spice`` set the present currents. A temperature-compensating
 sink at the RF bases was tried and dropped, because the self-heating of the
 RF devices and the unequal ballast drops outweighed it.
 
@@ -88,8 +94,9 @@ the 27 mA that 3 dBm needs into 7 ohm. Three changes were simulated at
 slow_hot: 30 emitters in place of 20 (1.1 to 1.3 dBm), a 150 ohm ballast
 in place of 500 ohm (1.2 dBm), and no collector feed resistor (0.6 dBm).
 None reaches 3 dBm, and the first two raise the full-drive power at
-typical, which already exceeds 50 mW. The row stays open with its best
-figure.
+typical, which already exceeded 50 mW. The row was left open with its best
+figure at that point, and was met later on the 19 ohm load line of
+section 15.
 
 9. Comparison floor of the co-simulation proof deck
 ===================================================
@@ -167,7 +174,8 @@ errors at every corner and in every mismatch sample. The codes were right
 rerun of the typical corner that saved the pin waveforms). In a transient
 of the kit cells alone into 1 pF, with the MOS at ss, -40 C and 1.08 V, a
 sg13g2_buf_2 took 3.8 ns to reach 80 % of VDD. The FLAG pins now have sg13g2_buf_8 drivers (1.0 ns), each step
-lasts 38 ns, and FLAG is read 2.8 ns after the 17th edge.
+lasted 38 ns, and FLAG was read 2.8 ns after the 17th edge. Section 18
+shortened the steps.
 
 The same run put the typical supply power 0.71 % short of settling against
 0.5 %: the last of its two 1.65 ns windows held the FLAG pins' charging
@@ -199,8 +207,9 @@ compression bench.
   parallel, raised it to 74 %, and a trap of 15 fF with 115 pH in place of
   50 fF with 30 pH to 78 % (1.1 dB). With the core extracted the 15 fF trap
   let the collector impedance at 121 GHz exceed that at 60.5 GHz at the
-  slow corners (ratio 1.04 and 1.06), so the trap is 22 fF with 79 pH
-  (ratio 0.55 to 0.80). Output-stage gain at slow_hot rose by
+  slow corners (ratio 1.04 and 1.06), so the trap was resized to 22 fF
+  with 79 pH (ratio 0.55 to 0.80 in those runs). The trap is xct in
+  ``cells/output.spice`` with xlt in ``cells/amplifier.spice``. Output-stage gain at slow_hot rose by
   about 3.5 dB.
 - Stability. The higher-gain output stage showed S22 above 0 dB near
   43 GHz at fast_cold (K 0.28). Le of 8 pH in place of 5 pH and no direct
@@ -226,13 +235,14 @@ compression bench.
   S11 under -13 dB and cost about 0.4 dB of P1dB at slow_hot.
 
 On the schematic cells these runs read P1dB 3.02 dBm and PAE 6.25 % at
-slow_hot and a Vce peak of 1.58 V at fast_cold and 1.32 V with the feed at
-13.3 ohm, so P1dB at slow_hot and the Vce peak at fast_cold pull against
-each other through the feed by about 0.15 dB per 0.03 V. Extraction of the
+slow_hot and a Vce peak of 1.58 V at fast_cold and 1.32 V with the feed
+then at 13.3 ohm, so P1dB at slow_hot and the Vce peak at fast_cold pull
+against each other through the feed by about 0.15 dB per 0.03 V. The feed
+is xrf in ``cells/output.spice``. Extraction of the
 drawn core added about 30 fF at the driver's base node and cost 1.4 dB of
 gain and 11 dB of input match, so the input, driver collector and output
 collector coils were tuned again with the core extracted (45, 40 and 50 pH).
-The whole run of commit d1b9f2e (README section 3) then reads P1dB 3.34 dBm
+The whole run of commit d1b9f2e then read P1dB 3.34 dBm
 and PAE 6.62 % at slow_hot, a Vce peak of 1.52 V at fast_cold and 1.32 V,
 and 49.2 mW at typical full drive, each within the specification's limit.
 
@@ -518,8 +528,8 @@ it damps the carrier, and the trapezoidal rule at 4 ps read the +2 dBm level
 The compression bench. It is held by its 0.5 ps maximum step (2000 solver
 points per simulated ns, none rejected); a trtol of 15 changed no point. The
 step sets P1dB to within 0.14 dB (section 18, Simulation time of the
-detector and macro benches), and slow_hot has 0.34 dB of
-margin, so it stays.
+detector and macro benches), and slow_hot has 0.39 dB of P1dB margin in
+the run of README section 3 (3.39 dBm against 3 dBm), so it stays.
 
 The whole fresh-clone run of 4d99479, with xtrtol at 15 and the iteration
 limit, passed every run: 259 CPU minutes and 2453 s of wall time on eight
@@ -530,7 +540,7 @@ What is left would come from fewer simulated nanoseconds in the macro
 bench (its three readings are set by the test logic's 17 cycles at the
 rated 1 GHz TCLK), from fewer kit MOS devices in the detector path, whose
 PSP evaluations are most of each solver point, or from a larger
-compression step, which the 0.34 dB P1dB margin at slow_hot does not
+compression step, which the P1dB margin at slow_hot does not
 allow.
 
 The whole fresh-clone run of 5d4ad76, with the model bench, the flow and
@@ -599,10 +609,10 @@ on twice the dissipation, and at xtrtol 30 an HBT of the threshold
 reference stopped instead. The
 stages' currents, and so gain, P1dB and PAE at every corner, depend on the
 references' quasi-saturation today, so that fix is a redesign of the bias
-generator with every row run again. It stands in ``signoff/pending``
-(macro_event_stop) with this analysis, and every change to the macro
-netlist or bench is judged by a whole run, which passes or stops the same
-way each time.
+generator with every row run again, and it is not made. The whole run of
+README section 3 met no such stop, so ``signoff/pending`` holds no item for
+it and this analysis is its record. Every change to the macro netlist or bench is
+judged by a whole run, which passes or stops the same way each time.
 
 24. Test logic at 1 GHz
 =======================
