@@ -84,7 +84,8 @@ the tally that decides on two of five samples) were caught, the rebuilt
 detector table and model sweeps matched, and the layout fault of the
 output configuration was caught by LVS. The open items of
 `signoff/pending` are the CPU time and the wall time of the run, which
-signoff does not check. Two known limits are written down in the design
+signoff does not check, and the five findings of the design review of the
+built macro that are still open (DR27 to DR30 and DR35). Two known limits are written down in the design
 notes: the macro bench can stop on a time step too small after a breakpoint
 while the output reference sits in quasi-saturation (section 23, "Stops on
 a time step too small"), and CI does not remake the committed model
@@ -167,8 +168,8 @@ that run every step read the code that its output power calls for.
 | slow_cold | -10.8 dBm, FLAG 01 | -1.4 dBm, FLAG 10 | +6.4 dBm, FLAG 11 |
 | fast_cold | -10.8 dBm, FLAG 01 | -1.3 dBm, FLAG 10 | +8.1 dBm, FLAG 11 |
 
-Full drive is 3 dB above the typical input P1dB (-10.3 dBm available,
-`benches/macro_drive.inc`). The supply power of 49.2 mW at full drive holds
+Full drive is 3 dB above the typical input P1dB, as
+`benches/macro_drive.inc` sets it. The supply power of 49.2 mW at full drive holds
 VCC and VDD with the test logic's kit cells, and the co-simulated logic
 itself draws no current. The routed logic would draw about 1.8 mW at
 typical with TCLK at 1 GHz (the flow's power report at commit f259525,
@@ -326,7 +327,7 @@ The other targets are listed below.
 | `make model-params` | the model bench at the four corners, its parameter files copied to `model/params/` |
 | `make model-sweeps` | the model's power, frequency and detector sweeps into `doc/model/`, from the committed parameter files |
 | `make flow` | the test logic through the stock OpenROAD flow into `build/flow/`, and its gate-level bench |
-| `make crossings` | sparams, compression and detector benches at the crossed corners of `benches/crossings.toml`, into `doc/crossings.txt` |
+| `make crossings` | sparams, compression, detector, comparator, startup and biasloop benches at the crossed corners of `benches/crossings.toml`, two at a time, each into its section of `doc/crossings.txt`; `CROSSING_BENCHES="startup biasloop"` runs some of them, and a failed run fails the target |
 
 The datasheet's tables are remade from the folder of a whole run with
 `python3 doc/results.py build/signoff --datasheet --run "WORDS THAT NAME THE RUN" > doc/datasheet_results.rst`,
