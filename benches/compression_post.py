@@ -64,13 +64,14 @@ for k in range(kind.size):
 # ----------------------------------------------------------------------------
 # Small-signal gain and compression point
 # ----------------------------------------------------------------------------
-# Both gains go out first, so that a sweep that found no crossing still
-# shows how far the transient stands from the AC gain.
+# Both gains go out first as comments, so that a sweep that found no
+# crossing still shows how far the transient stands from the AC gain, while
+# no row can read them from a refused run.
 gain_ac = float(data["gain_ref"][0])
 gain_small = float(pout_last[0] - pin[0])
-print(f"gain_ac_db = {gain_ac:.4f}")
-print(f"gain_small_db = {gain_small:.4f}")
-print(f"gain_small_error_db = {gain_small - gain_ac:.4f}")
+print(f"# gain_ac_db {gain_ac:.4f}")
+print(f"# gain_small_db {gain_small:.4f}")
+print(f"# gain_small_error_db {gain_small - gain_ac:.4f}")
 
 settled = np.flatnonzero(kind == SETTLED)
 pin_settled = pin[settled]
@@ -134,6 +135,9 @@ detector_error = detector.worst_error(read_dbm, pout_last[held])
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
+print(f"gain_ac_db = {gain_ac:.4f}")
+print(f"gain_small_db = {gain_small:.4f}")
+print(f"gain_small_error_db = {gain_small - gain_ac:.4f}")
 print(f"p1db_dbm = {point.pout_dbm:.4f}")
 print(f"p1db_input_dbm = {point.pin_dbm:.4f}")
 print(f"vce_peak_v = {vce:.4f}")
