@@ -98,13 +98,15 @@ bench: rtl-cosim
 # Crossed corners, outside CI. Each bench runs over all crossed corners in
 # one call, two benches at a time, and its section of doc/crossings.txt is
 # replaced by the new output with the commit it was made at. A failed run
-# fails the target once every section is written. Some benches alone:
+# or a missed row fails the target once every section is written, since
+# signoff sim exits with 1 for either. Some benches alone:
 # make crossings CROSSING_BENCHES="comparator startup"
 CROSSINGS := tt_low,tt_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow
 CROSSING_BENCHES := sparams compression detector comparator startup biasloop
 
 crossings: rtl-cosim build/layout/core.gds
 	@rm -rf build/crossings && mkdir -p build/crossings
+	@$(PYTHON) benches/crossings_record.py --stamp build/crossings
 	@$(MAKE) -j2 $(addprefix crossings-,$(CROSSING_BENCHES))
 	@$(PYTHON) benches/crossings_record.py doc/crossings.txt build/crossings $(CROSSING_BENCHES)
 

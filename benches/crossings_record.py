@@ -66,6 +66,14 @@ def run_section(bench, folder, commit):
     return lines, status
 
 
+def read_stamp(folder):
+    """Commit written into the run folder before the runs began."""
+    path = Path(folder) / "commit"
+    if not path.exists() or not path.read_text().strip():
+        raise RecordError(f"{path}: missing, the runs' commit was not written")
+    return path.read_text().strip()
+
+
 def write_record(path, benches, folder, commit):
     """Replace the sections of BENCHES in the record, keep the others; return the failed benches."""
     sections = read_record(path)
@@ -81,13 +89,27 @@ def write_record(path, benches, folder, commit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Crossed-corner runs into their record.")
-    parser.add_argument("record", help="the record, doc/crossings.txt")
-    parser.add_argument("folder", help="folder of BENCH.txt and BENCH.status")
-    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--stamp", metavar="FOLDER",
+                        help="write the commit into FOLDER before the runs, and nothing else")
+    parser.add_argument("record", nargs="?", help="the record, doc/crossings.txt")
+    parser.add_argument("folder", nargs="?", help="folder of commit, BENCH.txt and BENCH.status")
+    parser.add_argument("benches", nargs="*")
     args = parser.parse_args(argv)
 
+    # The commit is taken before the runs, since a commit made while they
+    # run would otherwise be named for them.
+    if args.stamp:
+        try:
+            (Path(args.stamp) / "commit").write_text(commit_text() + "\n")
+        except (RecordError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not (args.record and args.folder and args.benches):
+        parser.error("the record, the folder and at least one bench are needed")
+
     try:
-        failed = write_record(args.record, args.benches, args.folder, commit_text())
+        failed = write_record(args.record, args.benches, args.folder, read_stamp(args.folder))
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,7 @@ def record(tmp_path, sections=(SPARAMS, DETECTOR)):
 
 def run(folder, bench, text, status):
     folder.mkdir(exist_ok=True)
+    (folder / "commit").write_text("abc1234\n")
     (folder / f"{bench}.txt").write_text(text)
     (folder / f"{bench}.status").write_text(f"{status}\n")
 
@@ -55,7 +56,7 @@ def test_failed_run_is_written_then_fails(tmp_path):
 
     assert main([str(path), str(runs), "startup", "comparator"]) == 1
     sections = read_record(path)
-    assert sections["comparator"][0].endswith(", exit status 1")
+    assert sections["comparator"][0] == "## comparator at commit abc1234, exit status 1"
     assert sections["comparator"][1:] == ["comparator ss_cold_high: ngspice stopped"]
     assert "startup" in sections
 
@@ -69,6 +70,20 @@ def test_run_without_output_or_status_fails(tmp_path, missing):
     with pytest.raises(RecordError):
         write_record(path, ["startup"], tmp_path / "runs", "abc1234")
     assert main([str(path), str(tmp_path / "runs"), "startup"]) == 1
+
+
+def test_runs_without_commit_fail(tmp_path):
+    path = record(tmp_path)
+    run(tmp_path / "runs", "startup", "startup tt_low: bias_ratio=1.1\n", 0)
+    (tmp_path / "runs" / "commit").unlink()
+
+    assert main([str(path), str(tmp_path / "runs"), "startup"]) == 1
+    assert "startup" not in read_record(path)
+
+
+def test_stamp_names_a_commit(tmp_path):
+    assert main(["--stamp", str(tmp_path)]) == 0
+    assert (tmp_path / "commit").read_text().split()[0].isalnum()
 
 
 def test_unreadable_status_fails(tmp_path):

@@ -327,7 +327,7 @@ The other targets are listed below.
 | `make model-params` | the model bench at the four corners, its parameter files copied to `model/params/` |
 | `make model-sweeps` | the model's power, frequency and detector sweeps into `doc/model/`, from the committed parameter files |
 | `make flow` | the test logic through the stock OpenROAD flow into `build/flow/`, and its gate-level bench |
-| `make crossings` | sparams, compression, detector, comparator, startup and biasloop benches at the crossed corners of `benches/crossings.toml`, two at a time, each into its section of `doc/crossings.txt`; `CROSSING_BENCHES="startup biasloop"` runs some of them, and a failed run fails the target |
+| `make crossings` | sparams, compression, detector, comparator, startup and biasloop benches at the crossed corners of `benches/crossings.toml`, two at a time, each into its section of `doc/crossings.txt`; `CROSSING_BENCHES="startup biasloop"` runs some of them, and a failed run or a missed row fails the target |
 
 The datasheet's tables are remade from the folder of a whole run with
 `python3 doc/results.py build/signoff --datasheet --run "WORDS THAT NAME THE RUN" > doc/datasheet_results.rst`,
