@@ -160,7 +160,7 @@ the driven current, which adds VT ln 4 and leaves 0.12 dB. Rppd sinks made
 the driven current follow DET_P and the supply; weak-inversion NMOS sinks
 from one reference replaced them. A 42 fF tap lost 0.3 dB at the slow HBT
 corner and is now 64 fF. Single-finger PMOS wider than about 14 um showed
-0.66 V of |Vgs| at ss and -40 C against 0.43 V, so fingers stay at 10 um or
+0.66 V of \|Vgs\| at ss and -40 C against 0.43 V, so fingers stay at 10 um or
 less. A mirror-loaded comparator input kicked 50 to 80 mV back into the tap,
 so the preamp is resistor-loaded and feeds a second PMOS pair.
 
@@ -357,12 +357,17 @@ chosen step reads P1dB on the safe side by that amount.
 The crossed corners of ``benches/crossings.toml`` run tt at 1.08 and 1.32 V
 on both supplies, ff transistors at 1.08 V and 105 C, ss transistors at
 1.32 V and -40 C, and ss and ff transistors with the passives and HBTs at
-the opposite corner. ``doc/crossings.txt`` holds the output of
-``make crossings`` at commit 148833f with the core extracted (6330 s of wall
-time, 116 CPU minutes). The table below gives the figures read from it and
-from the run's values file; P1dB, PAE and the Vce peak are at each corner's
-own supplies, and the Vce peak with VCC at 1.32 V as the vce_peak row sets
-it.
+the opposite corner. Six benches were crossed, each once at all six
+corners with the core extracted: sparams, compression, detector,
+comparator, startup and biasloop. The macro, logic_cosim, tempspread and
+model benches were not crossed. ``doc/crossings.txt`` holds one section for
+each crossed bench with the commit it was made at.
+
+The sparams, compression and detector benches ran with ``make crossings``
+at commit 148833f (6330 s of wall time, 116 CPU minutes). The table below
+gives the figures read from their output and from the run's values file;
+P1dB, PAE and the Vce peak are at each corner's own supplies, and the Vce
+peak with VCC at 1.32 V as the vce_peak row sets it.
 
 ==================  =====  =====  ====  ======  =====  ========  =====  =====
 Corner              Gain   S11    K     P1dB    PAE    Vce peak  Det.   Edge
@@ -377,13 +382,39 @@ ss_passives_fast    19.37  -12.8  2.15  7.31    12.2   1.52      0.09   0.35
 ff_passives_slow    14.76  -19.1  2.82  5.18    8.35   1.37      0.12   0.14
 ==================  =====  =====  ====  ======  =====  ========  =====  =====
 
-Every specification and project row held at all six corners, so no miss is
-recorded; the least margins are P1dB at ff_passives_slow (2.18 dB, where
-the gain is lowest, 14.8 dB) and the Vce peak at
-ss_passives_fast (0.08 V under 1.6 V, the highest gain). The stretch P1dB of
-6 dBm, which gates nothing, was not reached at tt_low, ff_hot_low and
-ff_passives_slow. The detector read within 0.32 dB through the compression
-sweep at every corner (compression_detector).
+Every row of these three benches held at all six corners. The least
+margins are P1dB at ff_passives_slow (2.18 dB, where the gain is lowest,
+14.8 dB) and the Vce peak at ss_passives_fast (0.08 V under 1.6 V, the
+highest gain). The stretch P1dB of 6 dBm, which gates nothing, was not
+reached at tt_low, ff_hot_low and ff_passives_slow. The detector read
+within 0.32 dB through the compression sweep at every corner
+(compression_detector).
+
+The comparator, startup and biasloop benches ran with ``make crossings
+CROSSING_BENCHES="comparator startup biasloop"`` at commit baaec1b, two
+runs at a time (15 minutes of wall time, 18 CPU minutes). The table below
+gives the figures of their output.
+
+==================  =======  ======  =======  ======  =======  =======  =========
+Corner              Bias     Gate    RF off   Loop    Delay    Range    Threshold
+                    startup  stress  current  margin  (ns)     margin   startup
+                             (V)     (uA)     (deg)            (mV)
+==================  =======  ======  =======  ======  =======  =======  =========
+tt_low              1.014    1.08    1.46     56.5    2.32     278      1.00
+tt_high             1.140    1.32    1.54     55.3    2.05     200      1.00
+ff_hot_low          1.051    1.08    65.4     54.1    2.10     175      1.00
+ss_cold_high        1.110    1.32    0.72     57.1    2.19     320      1.00
+ss_passives_fast    1.087    1.20    1.11     52.8    2.29     280      1.00
+ff_passives_slow    1.074    1.20    4.08     59.3    2.08     128      1.00
+==================  =======  ======  =======  ======  =======  =======  =========
+
+One row missed. With IREF at zero at ff_hot_low, the RF stages drew
+65.4 uA against the 10 uA of rf_off_current, 18.7 uA in the driver and
+46.7 uA in the output stage. The leak has not been traced or mended, and
+it stands in ``signoff/pending`` (crossing_rf_off_current). The other rows
+held at all six corners, the least margins being the bias loop's phase
+margin at ss_passives_fast (7.8 degrees over 45) and the comparator range
+at ff_passives_slow (77.5 mV over 50 mV).
 
 20. Checks that the drawn core changed
 ======================================
@@ -573,22 +604,22 @@ about 0.53 V. There the kit's VBIC model has its quasi-saturation terms
 
 The runs below each changed one thing in that deck. Each ran to 11 ns.
 
-=====================================================  ==========
-Change                                                 Result
-=====================================================  ==========
-none                                                   stops
-SEL bridge output loaded by 1 Mohm only                stops
-DAC bridge edges of 5 ps or 200 ps                     stops
-SEL bridge removed, a plain PWL corner at 10.7415 ns   stops
-SEL bridge removed                                     runs
-d_cosim delay 150 ps in place of 200 ps                runs
-xqro without self-heating                              stops
-xqro on a model copy with rci = 0, qco = 0 or gamm = 0 runs (each)
-xmu 0.3, 0.4 or 0.45                                   stops
-itl4 200, reltol 3e-4, abstol 1e-10, gmin 1e-11        stops (each)
-rshunt 1e12                                            stops
-gear, xtrtol 20 or 30                                  runs
-=====================================================  ==========
+=======================================================  ============
+Change                                                   Result
+=======================================================  ============
+none                                                     stops
+SEL bridge output loaded by 1 Mohm only                  stops
+DAC bridge edges of 5 ps or 200 ps                       stops
+SEL bridge removed, a plain PWL corner at 10.7415 ns     stops
+SEL bridge removed                                       runs
+d_cosim delay 150 ps in place of 200 ps                  runs
+xqro without self-heating                                stops
+xqro on a model copy with rci = 0, qco = 0 or gamm = 0   runs (each)
+xmu 0.3, 0.4 or 0.45                                     stops
+itl4 200, reltol 3e-4, abstol 1e-10, gmin 1e-11          stops (each)
+rshunt 1e12                                              stops
+gear, xtrtol 20 or 30                                    runs
+=======================================================  ============
 
 So the stop needs no XSPICE device: any breakpoint at an unlucky instant
 does it, once the reference sits in quasi-saturation, and the test logic's
