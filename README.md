@@ -84,8 +84,10 @@ the tally that decides on two of five samples) were caught, the rebuilt
 detector table and model sweeps matched, and the layout fault of the
 output configuration was caught by LVS. The open items of
 `signoff/pending` are the CPU time and the wall time of the run, which
-signoff does not check, and the five findings of the design review of the
-built macro that are still open (DR27 to DR30 and DR35). Two known limits are written down in the design
+signoff does not check, the five findings of the design review of the
+built macro that are still open (DR27 to DR30 and DR35), and the RF-off
+current at the crossed corner ff_hot_low (design notes, section 19). Two
+known limits are written down in the design
 notes: the macro bench can stop on a time step too small after a breakpoint
 while the output reference sits in quasi-saturation (section 23, "Stops on
 a time step too small"), and CI does not remake the committed model
