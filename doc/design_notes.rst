@@ -228,10 +228,10 @@ compression bench.
   hold the class-AB rise at fast_cold (20 to 33 mA) and raised the Vce
   peak to 1.83 V. Dropped.
 - Driver load. The interstage gave the driver only 15 ohm, so the driver
-  needed 9 to 12 mA. A 150 fF series arm with an 80 pH shunt coil gives
+  needed 9 to 12 mA. A 150 fF series arm with an 80 pH shunt coil gave
   about 40 ohm; with the driver at 7 mA (0.6 mA reference) slow_hot reached
   3.44 dBm and 6.96 % but K fell to 0.75 at fast_cold. A damper of 100 ohm,
-  120 pH and 84 fF near 50 GHz and a 55 pH input coil hold K at 1.35 and
+  120 pH and 84 fF near 50 GHz and a 55 pH input coil held K at 1.35 and
   S11 under -13 dB and cost about 0.4 dB of P1dB at slow_hot.
 
 On the schematic cells these runs read P1dB 3.02 dBm and PAE 6.25 % at
