@@ -9,7 +9,7 @@ include rtl/rtl.mk
 include model/model.mk
 include flow/flow.mk
 
-.PHONY: all test pytest signoff pending sim quick plots bench flow layout layout-pictures crossings crossings-% detector-table model-params model-sweeps model-sweeps-rebuilt clean
+.PHONY: all environment test pytest signoff pending sim quick plots bench flow layout layout-pictures crossings crossings-% detector-table model-params model-sweeps model-sweeps-rebuilt clean
 
 all: rtl-cosim
 
@@ -19,13 +19,13 @@ all: rtl-cosim
 # Every configuration except the locked limits, then the open items, which
 # are printed whether sign-off passed or not.
 
-test: pytest
+test: environment pytest
 	@status=0; $(MAKE) -s signoff || status=1; $(MAKE) -s pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl-cosim layout model-sweeps-rebuilt
+signoff: environment rtl-cosim layout model-sweeps-rebuilt
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -35,18 +35,29 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
+# Machine
+# ----------------------------------------------------------------------------
+# The environment names the layout script's Python and the stock OpenROAD
+# flow. Neither has a default, so a target that needs one stops here.
+need_python = $(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set, it must name a Python with the klayout module))
+need_flow   = $(if $(FLOW_HOME),,$(error FLOW_HOME is not set, it must name the OpenROAD flow folder))
+
+environment:
+	@: $(need_python) $(need_flow)
+
+# ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
 # The GDS goes to build/layout and is never committed; the pictures in doc/
-# are committed and made again on request. The script needs a Python with
-# the klayout module.
-KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# are committed and made again on request.
 
 layout:
-	PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py
+	@: $(need_python)
+	PDK=ihp-sg13g2 $(PYTHON_EXE) layout/draw_core.py
 
 layout-pictures:
-	PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py --pictures
+	@: $(need_python)
+	PDK=ihp-sg13g2 $(PYTHON_EXE) layout/draw_core.py --pictures
 
 # ----------------------------------------------------------------------------
 # Design runs
@@ -63,7 +74,8 @@ quick: build/layout/core.gds
 
 # drawn once for the design runs, again after a change of the script
 build/layout/core.gds: layout/draw_core.py
-	@PDK=ihp-sg13g2 $(KLAYOUT_PYTHON) layout/draw_core.py > /dev/null
+	@: $(need_python)
+	@PDK=ihp-sg13g2 $(PYTHON_EXE) layout/draw_core.py > /dev/null
 
 # Datasheet plots, from the run folders of three benches at the four
 # corners, two simulations at a time. The plots stop before drawing while
@@ -83,21 +95,24 @@ C ?= tt
 bench: rtl-cosim
 	$(SIGNOFF) sim signoff/caepa60.toml $(B) --corner $(C) --samples 0
 
-# Crossed corners, outside CI. The three benches run side by side with
-# make -j3, each over all crossed corners in one call. The output is
-# committed as doc/crossings.txt.
+# Crossed corners, outside CI. Each bench runs over all crossed corners in
+# one call, two benches at a time, and its section of doc/crossings.txt is
+# replaced by the new output with the commit it was made at. A failed run
+# or a missed row fails the target once every section is written, since
+# signoff sim exits with 1 for either. Some benches alone:
+# make crossings CROSSING_BENCHES="comparator startup"
 CROSSINGS := tt_low,tt_high,ff_hot_low,ss_cold_high,ss_passives_fast,ff_passives_slow
-CROSSING_BENCHES := sparams compression detector
+CROSSING_BENCHES := sparams compression detector comparator startup biasloop
 
-crossings:
+crossings: rtl-cosim build/layout/core.gds
 	@rm -rf build/crossings && mkdir -p build/crossings
-	$(MAKE) -j3 $(addprefix crossings-,$(CROSSING_BENCHES))
-	@{ echo "# make crossings: signoff sim benches/crossings.toml BENCH --corner CORNERS --samples 0"; \
-	   cat $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSING_BENCHES))); } > doc/crossings.txt
+	@$(PYTHON) benches/crossings_record.py --stamp build/crossings
+	@$(MAKE) -j2 $(addprefix crossings-,$(CROSSING_BENCHES))
+	@$(PYTHON) benches/crossings_record.py doc/crossings.txt build/crossings $(CROSSING_BENCHES)
 
 crossings-%:
 	@$(SIGNOFF) sim benches/crossings.toml $* --corner $(CROSSINGS) --samples 0 -j 1 \
-	    > build/crossings/$*.txt 2>&1 || echo "$*: run failed" >> build/crossings/$*.txt
+	    > build/crossings/$*.txt 2>&1; echo $$? > build/crossings/$*.status
 
 # the committed typical table, remade after a change to the detector path
 detector-table: rtl-cosim
