@@ -389,6 +389,52 @@ def datasheet_command(root, run_text, layout):
                      "--run", shlex.quote(run_text), "--layout", project_path(layout, project)])
 
 
+# ----------------------------------------------------------------------------
+# Time of each bench
+# ----------------------------------------------------------------------------
+# Every run of signoff writes a NAME.log.cmd file when it starts, and each
+# simulation is one process on one core, so the span from that file to the
+# last file written in its folder is the run's CPU time as long as the
+# machine had a core for every run.
+
+def run_minutes(folder):
+    """Minutes from a run folder's first command file to its last file."""
+    folder = Path(folder)
+    starts = [path.stat().st_mtime for path in folder.glob("*.log.cmd")]
+    if not starts:
+        raise SystemExit(f"{folder}: no command file, not a run folder")
+    last = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
+    return (last - min(starts)) / 60
+
+
+def bench_minutes(run):
+    """Runs and minutes of each bench of one configuration's spec check."""
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"{spec}: missing, run signoff on the configuration first")
+    found = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        folders = sorted(path for path in bench.iterdir() if path.is_dir())
+        if not folders:
+            raise SystemExit(f"{bench}: no run folder")
+        found[bench.name] = (len(folders), sum(run_minutes(folder) for folder in folders))
+    if not found:
+        raise SystemExit(f"{spec}: no bench")
+    return found
+
+
+def cpu_table(root, configs):
+    lines = ["| Configuration | Bench | Runs | Minutes |", "|---|---|---|---|"]
+    total = 0.0
+    for config in configs:
+        for bench, (runs, minutes) in bench_minutes(Path(root) / config.stem).items():
+            lines.append(f"| {config.stem} | {bench} | {runs} | {minutes:.1f} |")
+            total += minutes
+    lines.append(f"| all | all benches | | {total:.1f} |")
+    print("\n".join(lines))
+    return total
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Results tables of a sign-off run.")
     parser.add_argument("root", nargs="?", default="build/signoff", help="signoff's build folder")
@@ -396,6 +442,8 @@ def main(argv=None):
                         help="the datasheet's reStructuredText parts, not the README's tables")
     parser.add_argument("--run", help="words that name the run, for the datasheet")
     parser.add_argument("--layout", help="folder of core.gds (default ROOT/../layout)")
+    parser.add_argument("--cpu", action="store_true",
+                        help="the minutes of each bench's runs, not the rows")
     args = parser.parse_args(argv)
     root = Path(args.root)
 
@@ -410,6 +458,9 @@ def main(argv=None):
                      if not path.name.endswith(".limits.toml"))
     if not configs:
         raise SystemExit("no configuration in signoff/")
+    if args.cpu:
+        cpu_table(root, configs)
+        return
     for config in configs:
         table(config, root / config.stem)
 

@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_doc_results.py  margins, sources and area estimate of the datasheet
 # ----------------------------------------------------------------------------
+import os
+
 import pytest
 
-from doc.results import (coil_spirals, datasheet_command, escape, loop_inductance_ph,
+from doc.results import (bench_minutes, coil_spirals, datasheet_command, escape,
+                         loop_inductance_ph, run_minutes,
                          loop_radius_um, macro_outline, margin, marks, pending_reasons,
                          read_values, source)
 
@@ -215,3 +218,50 @@ def test_macro_outline_band_and_width():
     width, height = macro_outline((50.0, 120.0), {"a": 100.0, "b": 100.0})
     assert width == pytest.approx(2 * side)
     assert macro_outline((600.0, 120.0), {}) == (600.0, 120.0)
+
+
+# ----------------------------------------------------------------------------
+# Time of each bench
+# ----------------------------------------------------------------------------
+
+def run_folder(parent, name, start, times):
+    folder = parent / name
+    folder.mkdir(parents=True)
+    command = folder / "run.log.cmd"
+    command.write_text("ngspice -b run.sp\n")
+    os.utime(command, (start, start))
+    for index, stamp in enumerate(times):
+        path = folder / f"file{index}.txt"
+        path.write_text("x\n")
+        os.utime(path, (stamp, stamp))
+    return folder
+
+
+def test_run_minutes_from_command_to_last_file(tmp_path):
+    folder = run_folder(tmp_path, "tt", 1000.0, [1060.0, 1300.0, 1120.0])
+
+    assert run_minutes(folder) == pytest.approx(5.0)
+
+
+def test_run_minutes_without_command_file_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "run.log").write_text("x\n")
+
+    with pytest.raises(SystemExit, match="no command file"):
+        run_minutes(tmp_path / "tt")
+
+
+def test_bench_minutes_sum_runs(tmp_path):
+    macro = tmp_path / "caepa60" / "spec" / "macro"
+    run_folder(macro, "tt", 0.0, [600.0])
+    run_folder(macro, "tt_sample_1", 0.0, [300.0])
+    run_folder(tmp_path / "caepa60" / "spec" / "sparams", "tt", 0.0, [30.0])
+
+    found = bench_minutes(tmp_path / "caepa60")
+
+    assert found == {"macro": (2, pytest.approx(15.0)), "sparams": (1, pytest.approx(0.5))}
+
+
+def test_bench_minutes_of_missing_run_fails(tmp_path):
+    with pytest.raises(SystemExit, match="missing"):
+        bench_minutes(tmp_path / "caepa60")
