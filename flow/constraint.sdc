@@ -51,7 +51,7 @@ set_output_delay -max [expr {$clk_period - $tap_sel_delay}] -clock tclk [get_por
 set_output_delay -max 0.5 -clock tclk [get_ports {flag[*]}]
 set_output_delay -min 0.0 -clock tclk [all_outputs]
 
-# FLAG[1:0] is loaded only at the end of a 15-cycle reading, holds until
+# FLAG[1:0] is loaded only at the end of an 11-cycle reading, holds until
 # the next one, and is read by the tester at DC. It gets two cycles.
 set_multicycle_path -setup 2 -to [get_ports {flag[*]}]
 set_multicycle_path -hold  1 -to [get_ports {flag[*]}]

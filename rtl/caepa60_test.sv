@@ -16,7 +16,7 @@ module caepa60_test (
     // Reading schedule
     // ------------------------------------------------------------------------
     // The first synchroniser stage takes the low-tap samples at the ends of
-    // phases 0 to 4 and the high-tap samples at the ends of phases 7 to 11.
+    // phases 0 to 2 and the high-tap samples at the ends of phases 5 to 7.
     // Each sample is counted at the end of the phase two later, inside the
     // tally windows below.
     //
@@ -26,15 +26,15 @@ module caepa60_test (
     // first stage only after TAP_SEL's own clock-to-output delay, the tap
     // switch and the comparator, well past that stage's hold time.
 
-    localparam int RING           = 8;
-    localparam int LAST_PHASE     = 14;
+    localparam int RING           = 6;
+    localparam int LAST_PHASE     = 10;
     localparam int CLEAR_PHASE    = 1;
     localparam int LOW_FIRST      = 2;
-    localparam int LOW_LAST       = 6;
-    localparam int HIGH_FIRST     = 9;
-    localparam int HIGH_LAST      = 13;
-    localparam int HIGH_TAP_FIRST = 5;
-    localparam int HIGH_TAP_LAST  = 11;
+    localparam int LOW_LAST       = 4;
+    localparam int HIGH_FIRST     = 7;
+    localparam int HIGH_LAST      = 9;
+    localparam int HIGH_TAP_FIRST = 3;
+    localparam int HIGH_TAP_LAST  = 7;
 
     localparam logic [1:0] NO_RESULT  = 2'b00;
     localparam logic [1:0] BELOW      = 2'b01;
@@ -70,10 +70,10 @@ module caepa60_test (
     // ------------------------------------------------------------------------
     // Phase ring
     // ------------------------------------------------------------------------
-    // Twisted ring of eight flops. Its feedback skips the all-zero code, so
-    // it counts 15 phases, and all-zero is phase 0 only after reset. Bit k
-    // is set from phase k + 1 to phase k + 8, counting phase 15 as phase 0,
-    // so any run of up to eight phases decodes from two bits. Only the reset
+    // Twisted ring of six flops. Its feedback skips the all-zero code, so
+    // it counts 11 phases, and all-zero is phase 0 only after reset. Bit k
+    // is set from phase k + 1 to phase k + 6, counting phase 11 as phase 0,
+    // so any run of up to six phases decodes from two bits. Only the reset
     // brings a disturbed ring back to its count.
 
     logic [RING-1:0] phase;
@@ -85,7 +85,7 @@ module caepa60_test (
         if (!run) phase <= '0;
         else      phase <= phase_next;
 
-    // Run of phases first to last, both within 1 to 14
+    // Run of phases first to last, both within 1 to 10
     function automatic logic in_phases(input logic [RING-1:0] code,
                                        input int first, input int last);
         return (code[(first - 1) % RING] ^ (first > RING)) &
@@ -124,23 +124,23 @@ module caepa60_test (
     // Sample tallies
     // ------------------------------------------------------------------------
     // Thermometer counts: bit k is set once k + 1 high samples are in, so
-    // bit 2 is the three-of-five decision.
+    // bit 1 is the two-of-three decision.
 
-    logic [2:0] low_tally;
-    logic [2:0] high_tally;
+    logic [1:0] low_tally;
+    logic [1:0] high_tally;
 
     always_ff @(posedge tclk or negedge run)
         if (!run) begin
-            low_tally  <= 3'b000;
-            high_tally <= 3'b000;
+            low_tally  <= 2'b00;
+            high_tally <= 2'b00;
         end else if (clear_phase) begin
-            low_tally  <= 3'b000;
-            high_tally <= 3'b000;
+            low_tally  <= 2'b00;
+            high_tally <= 2'b00;
         end else begin
             if (low_window && above)
-                low_tally <= {low_tally[1:0], 1'b1};
+                low_tally <= {low_tally[0], 1'b1};
             if (high_window && above)
-                high_tally <= {high_tally[1:0], 1'b1};
+                high_tally <= {high_tally[0], 1'b1};
         end
 
     // ------------------------------------------------------------------------
@@ -150,8 +150,8 @@ module caepa60_test (
     logic above_low;
     logic above_high;
 
-    assign above_low  = low_tally[2];
-    assign above_high = high_tally[2];
+    assign above_low  = low_tally[1];
+    assign above_high = high_tally[1];
 
     always_ff @(posedge tclk or negedge run)
         if (!run)

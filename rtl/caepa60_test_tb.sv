@@ -12,11 +12,11 @@ module caepa60_test_tb;
     localparam int  PERIOD         = 2000;     // ps, 500 MHz
     localparam int  CMP_DELAY      = 3000;     // ps, slowest comparator
     localparam int  SCRIPT_DELAY   = 300;      // ps after the edge
-    localparam int  FIRST_RESULT   = 17;       // edges after the rise
-    localparam int  READING        = 15;       // edges per reading
+    localparam int  FIRST_RESULT   = 13;       // edges after the rise
+    localparam int  READING        = 11;       // edges per reading
     localparam int  LOW_SAMPLE     = 3;        // edges after the rise
-    localparam int  HIGH_SAMPLE    = 10;       // edges after the rise
-    localparam int  SAMPLES        = 5;        // per tap
+    localparam int  HIGH_SAMPLE    = 8;        // edges after the rise
+    localparam int  SAMPLES        = 3;        // per tap
     localparam int  WATCHDOG       = 20000;    // edges
     localparam real TAP_LOW        = 0.200;    // V
     localparam real TAP_HIGH       = 0.300;    // V
@@ -76,12 +76,11 @@ module caepa60_test_tb;
     // ------------------------------------------------------------------------
     // Reading schedule
     // ------------------------------------------------------------------------
-    // The logic samples the comparator on the 3rd to 7th edge after the rise
-    // of TEST_EN for the low tap and on the 10th to 14th for the high tap,
-    // and every 15 edges after that. The tap switches on the edge that takes
-    // the last sample of the old tap, the 7th and the 14th, in place of the
-    // 8th and the 16th. The comparator then settles for three cycles on the
-    // high tap and for four on the low tap, one and two more than before.
+    // The logic samples the comparator on the 3rd to 5th edge after the rise
+    // of TEST_EN for the low tap and on the 8th to 10th for the high tap,
+    // and every 11 edges after that. The tap switches on the edge that takes
+    // the last sample of the old tap, the 5th and the 10th, so the comparator
+    // settles for three cycles on the high tap and for four on the low tap.
 
     function automatic int sample_index(input int edges, input bit high_tap);
         int first;
@@ -98,14 +97,14 @@ module caepa60_test_tb;
 
         if (edges < 2) return 1'b0;
         phase = (edges - 2) % READING;
-        return phase >= 5 && phase <= 11;
+        return phase >= 3 && phase <= 7;
     endfunction
 
     // ------------------------------------------------------------------------
     // Detector and comparator model
     // ------------------------------------------------------------------------
     // CLEAN compares the reading with the selected tap after CMP_DELAY.
-    // SCRIPTED plays a fixed pattern over the five sampled edges of each tap
+    // SCRIPTED plays a fixed pattern over the three sampled edges of each tap
     // and, on every other edge, the opposite of the selected tap's majority,
     // so that a sample taken outside its window changes the result. NOISY
     // gives a seeded random bit on every edge for a tap that equals the
@@ -117,8 +116,8 @@ module caepa60_test_tb;
     real              reading     = 0.0;
     real              tap_low     = TAP_LOW;
     real              tap_high    = TAP_HIGH;
-    logic [4:0]       low_script  = 5'b00000;
-    logic [4:0]       high_script = 5'b00000;
+    logic [2:0]       low_script  = 3'b000;
+    logic [2:0]       high_script = 3'b000;
     bit               cmp_unknown = 1'b0;
     integer           noise_seed  = 60;
     logic             cmp_clean   = 1'b0;
@@ -130,9 +129,8 @@ module caepa60_test_tb;
     assign cmp = cmp_unknown     ? 1'bx      :
                  (mode == CLEAN) ? cmp_clean : cmp_edge;
 
-    function automatic bit majority(input logic [4:0] samples);
-        return (samples[0] + samples[1] + samples[2] + samples[3] +
-                samples[4]) >= 3;
+    function automatic bit majority(input logic [2:0] samples);
+        return (samples[0] + samples[1] + samples[2]) >= 2;
     endfunction
 
     // Each value is set for the next edge
@@ -147,8 +145,8 @@ module caepa60_test_tb;
         tap        = tap_sel ? tap_high : tap_low;
 
         if (mode == SCRIPTED) begin
-            if (low_index >= 0)       cmp_edge = low_script[4 - low_index];
-            else if (high_index >= 0) cmp_edge = high_script[4 - high_index];
+            if (low_index >= 0)       cmp_edge = low_script[2 - low_index];
+            else if (high_index >= 0) cmp_edge = high_script[2 - high_index];
             else cmp_edge = !majority(tap_sel ? high_script : low_script);
         end else if (mode == NOISY) begin
             if (reading == tap) cmp_edge = $random(noise_seed) & 1;
@@ -159,7 +157,7 @@ module caepa60_test_tb;
     // ------------------------------------------------------------------------
     // Sample record for the noisy case
     // ------------------------------------------------------------------------
-    // The expected code is formed when the high tap's fifth sample is taken.
+    // The expected code is formed when the high tap's last sample is taken.
 
     int         low_ones   = 0;
     int         high_ones  = 0;
@@ -186,7 +184,7 @@ module caepa60_test_tb;
         if (test_en === 1'b1 && high_index >= 0) begin
             high_ones += (cmp === 1'b1);
             if (high_index == SAMPLES - 1) begin
-                recorded  = code(low_ones >= 3, high_ones >= 3);
+                recorded  = code(low_ones >= 2, high_ones >= 2);
                 low_ones  = 0;
                 high_ones = 0;
             end
@@ -318,22 +316,26 @@ module caepa60_test_tb;
         tap_low  = TAP_LOW;
         tap_high = TAP_HIGH;
 
-        // Three to two splits, with wrong values outside the sample windows
+        // Two to one splits, the odd sample first, in the middle and last on
+        // each tap, with wrong values outside the sample windows
         mode        = SCRIPTED;
-        low_script  = 5'b10101;
-        high_script = 5'b01010;
+        low_script  = 3'b101;
+        high_script = 3'b010;
         steady_case(0.0, WITHIN, "split within", 700);
-        low_script  = 5'b11100;
-        high_script = 5'b10011;
+        low_script  = 3'b110;
+        high_script = 3'b011;
         steady_case(0.0, ABOVE, "split above", 700);
-        low_script  = 5'b00011;
-        high_script = 5'b00100;
+        low_script  = 3'b001;
+        high_script = 3'b100;
         steady_case(0.0, BELOW, "split below", 700);
-        low_script  = 5'b01011;
-        high_script = 5'b11010;
+        low_script  = 3'b011;
+        high_script = 3'b101;
         steady_case(0.0, ABOVE, "split late", 700);
-        low_script  = 5'b00101;
-        high_script = 5'b11001;
+        low_script  = 3'b010;
+        high_script = 3'b001;
+        steady_case(0.0, BELOW, "split early", 700);
+        low_script  = 3'b100;
+        high_script = 3'b110;
         steady_case(0.0, NO_RESULT, "split inconsistent", 700);
         mode = CLEAN;
 
@@ -358,17 +360,19 @@ module caepa60_test_tb;
             steady_case(0.250, WITHIN, $sformatf("rise at %0d ps", offsets[i]),
                         offsets[i]);
 
-        // TEST_EN falling mid-reading, then a fresh start
-        foreach (offsets[i]) begin
+        // TEST_EN falling in each phase of the second reading, then a fresh
+        // start
+        for (int phase = 0; phase < READING; phase++) begin
             reading = 0.400;
-            start_test(offsets[(i + 2) % 5]);
+            start_test(offsets[(phase + 2) % 5]);
             expect_reading(0, ABOVE, "before the fall");
-            wait_edges(3 + 2 * i);
-            stop_test(offsets[i]);
+            wait_edges(phase);
+            stop_test(offsets[phase % 5]);
             wait_edges(3);
             reading = 0.100;
-            start_test(offsets[(i + 1) % 5]);
-            expect_reading(0, BELOW, $sformatf("fall at %0d ps", offsets[i]));
+            start_test(offsets[(phase + 1) % 5]);
+            expect_reading(0, BELOW, $sformatf("fall %0d edges after a result, %0d ps",
+                                               phase + 1, offsets[phase % 5]));
             stop_test(PERIOD / 4);
         end
         $display("case fall mid-reading done");
@@ -401,7 +405,7 @@ module caepa60_test_tb;
         reading = 0.250;
         start_test(900);
         expect_reading(0, WITHIN, "hold");
-        wait_edges(5);
+        wait_edges(3);
         reading = 0.400;
         expect_reading(1, ABOVE, "hold");
         expect_reading(2, ABOVE, "hold");
