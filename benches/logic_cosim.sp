@@ -16,11 +16,11 @@ rtclk  tclk_source  tclk  50
 ven    en_source    0  pwl(0 0 4n 0 4.1n {vdd_aux})
 ren    en_source    test_en  50
 * TCLK runs at 1 GHz, as in the macro bench. TEST_EN rises between the TCLK
-* edges at 3.55 and 4.55 ns, so the high tap is selected from the 7th edge
-* after it (10.55 ns) to the 14th (17.55 ns). The comparator answers as for a
-* reading between the taps until the 17th edge, and as for one above both
+* edges at 3.55 and 4.55 ns, so the high tap is selected from the 5th edge
+* after it (8.55 ns) to the 10th (13.55 ns). The comparator answers as for a
+* reading between the taps until the 13th edge, and as for one above both
 * afterwards.
-vcmp   cmp_source   0  pwl(0 {vdd_aux} 12.5n {vdd_aux} 12.6n 0 20.5n 0 20.6n {vdd_aux})
+vcmp   cmp_source   0  pwl(0 {vdd_aux} 10.5n {vdd_aux} 10.6n 0 16.5n 0 16.6n {vdd_aux})
 rcmp   cmp_source   cmp  1k
 
 * -------------------------------------------------------------- test logic
@@ -36,21 +36,21 @@ cselb   selb   0  20f
 .control
 set num_threads=1
 save v(vdd) v(flag0) v(flag1) v(sel) v(selb)
-tran 5p 50n
+tran 5p 40n
 
-* FLAG takes the first result at the 17th edge (20.55 ns) and the second at
-* the 32nd (35.55 ns). A failed meas keeps the value set here and stops the
+* FLAG takes the first result at the 13th edge (16.55 ns) and the second at
+* the 24th (27.55 ns). A failed meas keeps the value set here and stops the
 * run.
 let vdd_level    = -1
 let flag1_within = -1
 let flag0_within = -1
 let flag1_above  = -1
 let flag0_above  = -1
-meas tran vdd_level    find v(vdd)   at=30n
-meas tran flag1_within find v(flag1) at=30n
-meas tran flag0_within find v(flag0) at=30n
-meas tran flag1_above  find v(flag1) at=47n
-meas tran flag0_above  find v(flag0) at=47n
+meas tran vdd_level    find v(vdd)   at=25n
+meas tran flag1_within find v(flag1) at=25n
+meas tran flag0_within find v(flag0) at=25n
+meas tran flag1_above  find v(flag1) at=36n
+meas tran flag0_above  find v(flag0) at=36n
 let failed = (vdd_level lt -0.5) or (flag1_within lt -0.5) or (flag0_within lt -0.5)
 let failed = failed or (flag1_above lt -0.5) or (flag0_above lt -0.5)
 if failed
