@@ -16,7 +16,7 @@ module caepa60_model_tb;
 
     localparam int  PERIOD        = 1000;     // ps, TCLK at 1 GHz
     localparam int  RESET_CYCLES  = 3;
-    localparam int  RESULT_CYCLES = 40;       // first reading lands after 17
+    localparam int  RESULT_CYCLES = 40;       // first reading lands after 13
 
     real        pin_dbm  = -60.0;
     real        freq     = 60.5e9;
