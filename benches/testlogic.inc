@@ -29,8 +29,8 @@ cload_cmp   cmp_in   gnd  4f
 * -------------------------------------------------------------------- logic
 * Bit order follows the port order of caepa60_test, with flag[1] ahead of
 * flag[0]. The output delay is the flow's bound from the TCLK pin to
-* TAP_SEL at the slow corner with its derate (0.829 ns to TAP_SEL and
-* 0.876 ns to FLAG in the routed logic), taken at every corner because it is
+* TAP_SEL at the slow corner with its derate (0.815 ns to TAP_SEL and
+* 0.869 ns to FLAG in the routed logic), taken at every corner because it is
 * the late case for the comparator's settling. The dac bridge drives its
 * outputs from node 0, not from gnd.
 aadc    [%vd(tclk_in gnd) %vd(en_in gnd) %vd(cmp_in gnd)]
