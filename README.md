@@ -253,30 +253,41 @@ low window edge falls between -5.3 and -5.2 dBm and the high edge between
 flow on sg13g2_stdcell with TCLK at 1.0 ns, the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners and a 5 % derate, and then runs the
 self-checking bench on the final netlist with the kit's cell models at zero
-delay. The signoff bench `flow` runs the same script. It took 141 s of
-wall time on two cores at commit 83b58da, and 6.6 minutes in the whole run
-of section 3, which shared its cores. The phase counter is a twisted ring of eight
-flops, and each window, the last phase, the tally clear and TAP_SEL are
-flops decoded a cycle ahead, so that no decode lies in a tally's path. The
-table below gives the figures of `signoff sim signoff/caepa60.toml flow`
-at commit f259525, which the whole run of section 3 read again (setup
-0.071 ns, hold 0.112 ns, no violation).
+delay. The signoff bench `flow` runs the same script. At commit 0fa85fe it
+took 452 s of wall time and 7.4 CPU minutes while other simulations shared
+the machine.
+
+A reading takes three comparator samples on each tap, and two of three
+decide each tap. It lasts 11 TCLK cycles, and the first after TEST_EN
+rises 13. The phase counter is a twisted ring of six flops that counts the
+11 phases, and each window, the last phase, the tally clear and TAP_SEL are
+flops decoded a cycle ahead, so that no decode lies in a tally's path. Each
+tally is a two-bit thermometer whose second bit is the decision. TAP_SEL
+moves on the edge that takes the last sample of the old tap, so the
+comparator settles for three cycles on the high tap and four on the low tap
+of a following reading.
+
+The table below gives the figures of `signoff sim signoff/caepa60.toml flow`
+at commit 0fa85fe. The whole run of section 3 predates this logic and read
+the earlier one of five samples a tap (design notes, section 27, "Three
+samples a tap").
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Setup slack (ns) | 0.071 | 0.346 | at least 0 |
-| Hold slack (ns) | 0.265 | 0.112 | at least 0 |
+| Setup slack (ns) | 0.082 | 0.346 | at least 0 |
+| Hold slack (ns) | 0.291 | 0.123 | at least 0 |
 | Routing DRC, antenna, slew, capacitance and fanout violations | 0 | 0 | 0 |
-| TCLK pin to TAP_SEL (ns) | 0.829 | 0.340 | at most 0.9 (SDC) |
-| TCLK pin to FLAG (ns) | 0.876 | 0.357 | two cycles (SDC) |
+| TCLK pin to TAP_SEL (ns) | 0.815 | 0.335 | at most 0.9 (SDC) |
+| TCLK pin to FLAG (ns) | 0.869 | 0.354 | two cycles (SDC) |
+| Power, the flow's default activity (mW) | 1.23 | 1.86 | |
 | Gate-level bench failures and unknown outputs | 0 | | 0 |
 
-The routed logic holds 69 cells and 25 flops on a die of 100.31 x
-100.31 um, most of it the stock power ring's margin. The macro and
-co-simulation benches model the logic's outputs 0.9 ns after TCLK, the
-SDC's bound for TAP_SEL. TAP_SEL moves on the edge that takes the last
-sample of the old tap, so the comparator settles for three cycles on the
-high tap and four on the low tap of a following reading.
+The routed logic holds 58 cells and 21 flops on a die of 94.50 x 94.50 um,
+most of it the stock power ring's margin. At typical (1.20 V, 25 C) it
+draws 1.53 mW with TCLK at 1 GHz, as `openroad -exit -no_init
+flow/power_typical.tcl` reads the final database of that run with the
+typical Liberty. The macro and co-simulation benches model the logic's
+outputs 0.9 ns after TCLK, the SDC's bound for TAP_SEL.
 
 ## 6. Use
 
@@ -364,7 +375,7 @@ stands in `signoff/pending` with its reason; `make test` prints that list.
 | `measure/` | reductions used by the post scripts: S-parameters, compression, efficiency, settling, detector table, window codes, model fits |
 | `model/` | the real-number model, its sweep bench, the committed parameter files of each corner and `model.mk` |
 | `rtl/` | test logic in SystemVerilog and its self-checking bench |
-| `flow/` | the flow script, its configuration and constraints, and the figure reports |
+| `flow/` | the flow script, its configuration and constraints, the figure reports and the power report at typical |
 | `signoff/` | sign-off configurations, locked limits and the open items |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | datasheet and its generated tables, design review, design notes, results and plot generators, layout pictures, plots, the model's sweeps (`doc/model/`) and design-run records |
