@@ -255,16 +255,18 @@ resets FLAG to 00 at once, and a rise starts a fresh reading after a
 two-flop synchroniser.
 
 Each reading selects the low threshold tap, lets the comparator settle,
-and takes five comparator samples. It then does the same on the high tap.
-Three of five samples decide each tap. The tap select moves on the TCLK
+and takes three comparator samples. It then does the same on the high tap.
+Two of three samples decide each tap. The tap select moves on the TCLK
 edge that takes the last sample of the old tap, so the comparator settles
 for three cycles on the high tap and four on the low tap of a following
 reading (two more after TEST_EN rises). The comparator
 enters the logic through a kit buffer and a two-flop synchroniser, and the
 tap select reaches the threshold string through kit cells. FLAG holds the
-result of the last reading until the next one ends.
+result of the last reading until the next one ends, and readings follow
+one another for as long as TEST_EN stays high.
 
-The timing of the test mode is given below.
+The timing of the test mode is given below. The output delays come from
+``signoff sim signoff/caepa60.toml flow`` at commit 0fa85fe.
 
 .. list-table::
    :header-rows: 1
@@ -275,17 +277,45 @@ The timing of the test mode is given below.
    * - TCLK frequency
      - 1 GHz at most
    * - Length of one reading
-     - 15 TCLK cycles
+     - 11 TCLK cycles
    * - First reading after TEST_EN rises
-     - 17 TCLK cycles, 2 of them for the synchroniser
+     - 13 TCLK cycles, 2 of them for the synchroniser
    * - Samples on each tap
-     - 5, of which 3 decide
+     - 3, of which 2 decide
    * - Comparator settling before the first sample of a tap
      - 3 TCLK cycles (high tap), 4 (low tap of a following reading)
-   * - TCLK to TAP_SEL and to FLAG, routed logic, slow corner (run of section 5)
-     - 0.829 ns and 0.876 ns
+   * - TCLK to TAP_SEL and to FLAG, routed logic, slow corner
+     - 0.815 ns and 0.869 ns
    * - FLAG after TEST_EN falls
      - 00 at once, asynchronous reset
+
+The events of each reading are given below, as rising TCLK edges counted
+from the rise of TEST_EN, with the readings numbered n from 0. A sample is
+the comparator's level at that edge, and TAP_SEL and FLAG move one output
+delay after their edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - First reading (n = 0)
+     - Reading n
+   * - Low-tap samples
+     - edges 3 to 5
+     - edges 3 + 11n to 5 + 11n
+   * - TAP_SEL rises
+     - edge 5
+     - edge 5 + 11n
+   * - High-tap samples
+     - edges 8 to 10
+     - edges 8 + 11n to 10 + 11n
+   * - TAP_SEL falls
+     - edge 10
+     - edge 10 + 11n
+   * - FLAG loaded
+     - edge 13
+     - edge 13 + 11n
 
 7.2 FLAG codes
 --------------
@@ -325,10 +355,14 @@ the code that the run read at each step.
    :start-after: .. part: steps
    :end-before: .. part: area
 
+These readings were made by the whole run of section 5.1 with the earlier
+test logic, which took five samples on each tap and 15 TCLK cycles a
+reading.
+
 The co-simulated test logic draws no supply current in the simulation. The
-routed logic draws about 1.8 mW at typical with TCLK at 1 GHz (the flow's
-power report at commit f259525, with its default activity), which the supply power row does
-not contain. It runs in test mode only, and in operation TCLK is stopped.
+routed logic draws about 1.5 mW at typical with TCLK at 1 GHz
+(``flow/power_typical.tcl`` on the flow of commit 0fa85fe, with the flow's
+default activity), which the supply power row does not contain. It runs in test mode only, and in operation TCLK is stopped.
 
 8. Area
 =======
