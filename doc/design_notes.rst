@@ -691,3 +691,105 @@ in a log, print signoff's own table, and fail only for a run that left its
 rows not measured. A first version of the progress line looked for
 finished runs in signoff's output and so never saw one; it now reads the
 run folders and the running ngspice processes.
+
+27. Three samples a tap
+=======================
+
+The whole run of 98e556f summed 266 CPU minutes, and the aim for a whole
+run is 180. Its largest share, 110 minutes, went to ten runs of the macro
+bench, which simulates the whole macro at transistor level with the test
+logic co-simulated through three window readings at 1 GHz TCLK and costs
+about 9 s of CPU for each simulated ns. A reading took 15 TCLK cycles (17
+for the first after TEST_EN rises), five comparator samples on each tap
+with three of five deciding. A production tester spends microseconds on a
+reading, so 11 or 15 ns make no difference to it. The samples of a steady
+level split only when its reading lies within the comparator's noise of a
+tap, close enough to a window edge to read either way under the 2 dB that
+the window_edges row allows, so a majority of three decides as well as one
+of five wherever a code is judged. While the detector settles after a step,
+the middle sample decides. In the macro bench as it stands, the second
+low-tap sample falls 6.3 ns into a step against 7.3 ns for the third of
+five, and the step from -11 to -1.5 dBm crosses the low tap 2.8 ns in at
+slow_hot.
+
+The logic now takes three samples on each tap and two of three decide. A
+reading takes 11 cycles and the first after TEST_EN rises 13, so each of
+the macro bench's three readings could be 4 ns shorter, 12 of its 69
+simulated ns or about 19 of the 110 CPU minutes. The phase counter is a
+twisted ring of six flops that counts 11 phases, and each tally is a
+two-bit thermometer whose second bit is the decision. The phases of a
+reading are given below. Phase 0 is the all-zero reset code in the first
+reading and the code 100000 in every later one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Phases
+     - Event
+   * - 0 to 2
+     - low-tap sample taken at the end of each
+   * - 1
+     - tallies cleared
+   * - 2 to 4
+     - low tally counts the sample of two phases before
+   * - 3 to 7
+     - TAP_SEL high
+   * - 5 to 7
+     - high-tap sample taken at the end of each
+   * - 7 to 9
+     - high tally counts the sample of two phases before
+   * - 10
+     - FLAG loaded at its end
+
+The flow's figures before and after the change are given below: ``make
+flow`` at d04435a, which holds the logic of section 24, and ``signoff sim
+signoff/caepa60.toml flow`` at 0fa85fe. The power at typical is read by
+``flow/power_typical.tcl`` from each run's final database.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Five samples (d04435a)
+     - Three samples (0fa85fe)
+   * - Setup slack, slow and fast (ns)
+     - 0.071, 0.346
+     - 0.082, 0.346
+   * - Hold slack, slow and fast (ns)
+     - 0.265, 0.112
+     - 0.291, 0.123
+   * - TCLK pin to TAP_SEL, slow and fast (ns)
+     - 0.829, 0.340
+     - 0.815, 0.335
+   * - TCLK pin to FLAG, slow and fast (ns)
+     - 0.876, 0.357
+     - 0.869, 0.354
+   * - Violations
+     - 0
+     - 0
+   * - Cells and flops
+     - 69 and 25
+     - 58 and 21
+   * - Die (um)
+     - 100.31 x 100.31
+     - 94.50 x 94.50
+   * - Power, slow and fast, flow's report (mW)
+     - 1.44, 2.18
+     - 1.23, 1.86
+   * - Power at typical (mW)
+     - 1.79
+     - 1.53
+   * - Gate-level bench failures and unknown outputs
+     - 0 and 0
+     - 0 and 0
+
+The co-simulation bench reads 10 between the taps and 11 above both at
+tt, slow_hot, slow_cold and fast_cold (``signoff sim signoff/caepa60.toml
+logic_cosim --samples 0`` at e7c886c), with the FLAG pins at the rails.
+``make model-sweeps`` at 6a813ef remade every sweep under ``doc/model``
+byte for byte, since the model's comparator is noiseless and every sample
+of a reading agrees. The planted logic fault had let two high samples of
+five count as above the high tap. It now lets one of three count, and the
+logic bench reads 13 failures with it applied to a copy of 0fa85fe.
