@@ -10,8 +10,9 @@ caepa60 compression at 60.5 GHz
 * least 20 dB under the input P1dB whenever the output P1dB is above -4 dBm.
 * Two detector levels follow at about -4 and 0 dBm out, then a scan in 1 dB
 * steps of 0.6 ns finds the crossing roughly. The settled levels step 1 dB
-* from 2 dB under that estimate until 1 dB past the crossing, 4 ns each,
-* which the two settling rows judge at the levels either side of P1dB.
+* from 1.5 dB under that estimate, 4 ns each, until the first one at or
+* under the 1 dB line. The last two then bracket P1dB, where the P1dB, PAE
+* and Vce figures are interpolated and the two settling rows are judged.
 *
 * Trapezoidal steps of at most 0.5 ps, reltol 3e-4. Gear damps the
 * network (the small-signal gain read 0.39 dB low at 1 ps), and reltol 1e-3
@@ -105,8 +106,6 @@ let phase = 0
 let detector_step = 0
 let scan_count = 0
 let settled_count = 0
-let crossed = 0
-let pin_cross = 0
 let n = 0
 while n lt levels_max
   let tnow = time[length(time) - 1]
@@ -174,24 +173,9 @@ while n lt levels_max
   else
     if phase eq 3
       let settled_count = settled_count + 1
-      * the first crossing alone sets where the levels stop
-      if settled_count gt 1
-        if crossed eq 0
-          if gain_now le target
-            let gain_before = gain_seen[n - 2]
-            let fraction = (gain_before - target)/(gain_before - gain_now)
-            let pin_cross = pin_set - 1 + fraction
-            let crossed = 1
-          end
-        end
-      end
-      if crossed
-        if pin_set ge pin_cross + 1
-          let done = 1
-        end
-      end
-      if settled_count eq 1
-        let done = gain_now le target
+      * the first level at or under the 1 dB line brackets the crossing
+      if gain_now le target
+        let done = 1
       end
       if settled_count ge settled_max
         let done = 1
@@ -208,7 +192,7 @@ while n lt levels_max
         let fraction = (gain_before - target)/(gain_before - gain_now)
         let estimate = pin_before + fraction*(pin_set - pin_before)
         let phase = 3
-        let pin_set = estimate - 2
+        let pin_set = estimate - 1.5
         let hold = settled_hold
       else
         if phase eq 1

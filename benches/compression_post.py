@@ -76,7 +76,7 @@ print(f"# gain_small_error_db {gain_small - gain_ac:.4f}")
 settled = np.flatnonzero(kind == SETTLED)
 pin_settled = pin[settled]
 point = compression.p1db_referred(pin_settled, pout_last[settled], gain_ac)
-compression.check_steps(pin_settled, point.pin_dbm, span_db=1.0)
+compression.check_steps(pin_settled, point.pin_dbm, span_db=0.0)
 if pin[0] > point.pin_dbm - SMALL_MARGIN:
     raise MeasureError(
         f"the small-signal level {pin[0]:.2f} dBm lies less than {SMALL_MARGIN:g} dB "
