@@ -7,22 +7,22 @@ caepa60 whole macro with the test logic acting
 * typical input P1dB. Gains and levels come from macro_drive.inc.
 *
 * TCLK runs at 1 GHz and TEST_EN rises once, 0.6 ns in, between two TCLK
-* edges. The first reading ends at the 17th edge after it, and the test
-* logic then reads again every 15 cycles, so three readings take 50 ns. The
+* edges. The first reading ends at the 13th edge after it, and the test
+* logic then reads again every 11 cycles, so three readings take 38 ns. The
 * test logic closes timing at 1 GHz in its flow. The high tap is selected
 * three cycles ahead of its first sample, and the deck prints how long before
 * that sample the comparator settled (settle_margin_ns) at each step's own
 * overdrive.
 *
-* Reading k samples the low tap on the edges at 3.25 to 7.25 ns past 15k ns
-* and the high tap on those at 10.25 to 14.25 ns, and FLAG moves 0.9 ns after
-* the edge at 17.25 ns. The second step starts at 7.5 ns, once the first
-* reading's low-tap samples are in, so that its level holds 10.75 ns before
+* Reading k samples the low tap on the edges at 3.25 to 5.25 ns past 11k ns
+* and the high tap on those at 8.25 to 10.25 ns, and FLAG moves 0.9 ns after
+* the edge at 13.25 ns. The second step starts at 5.5 ns, once the first
+* reading's low-tap samples are in, so that its level holds 8.75 ns before
 * its own reading's first low-tap sample (the DET pins settle with 3.3 ns at
 * slow_hot). Its rise stays under the high tap, so the first reading's
-* high-tap samples read below either way. The top step starts at 29.5 ns,
+* high-tap samples read below either way. The top step starts at 21.5 ns,
 * once the second reading's high-tap samples are in, and its level holds
-* 10.75 ns before its own first high-tap sample.
+* 8.75 ns before its own first high-tap sample.
 *
 * Each step's output power is read over the 100 cycles before the next step
 * starts, or before the top step's high-tap samples end. The supply power at
@@ -60,8 +60,8 @@ cfl1  flag1 0 1p
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-.param second   = 7.5n
-.param third    = 29.5n
+.param second   = 5.5n
+.param third    = 21.5n
 
 * drive, each step ramped over 20 cycles
 .func emf(dbm) { 2*sqrt(2*50*1e-3*pwr(10, dbm/10)) }
@@ -110,27 +110,27 @@ option method=trap reltol=3e-4
 
 save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd) v(sel) v(cmp) v(gain_used)
 save v(xsup.vccs) v(xsup.vdds) v.xsup.vcc#branch v.xsup.vdd#branch
-tran 0.5p 50.1n 0 0.9p
+tran 0.5p 38.1n 0 0.9p
 let mpwr = -(v(xsup.vccs)*v.xsup.vcc#branch + v(xsup.vdds)*v.xsup.vdd#branch)
 let m_vdd = 1e30
 let m_gain = 1e30
-meas tran m_vdd avg v(vdd) from=0 to=50.1n
+meas tran m_vdd avg v(vdd) from=0 to=38.1n
 meas tran m_gain find v(gain_used) at=1n
 let half = m_vdd/2
 
-* Each reading k has its phase 0 end at 3.25 ns + 15k ns. Output power is
+* Each reading k has its phase 0 end at 3.25 ns + 11k ns. Output power is
 * taken over the 100 cycles that end 0.1 ns before the next step, or at
-* 44.4 ns for the top step, FLAG 2.8 ns after the edge that loads it, and
+* 32.4 ns for the top step, FLAG 2.8 ns after the edge that loads it, and
 * the comparator's settling from the rise of SEL to the first counted
 * high-tap sample.
 let window = 100/60.5e9
 let swindow = 2n
-let phases = vector(3)*15n + 2.25n
-let reads = phases + 17.8n
+let phases = vector(3)*11n + 2.25n
+let reads = phases + 13.8n
 let ends = vector(3)
-let ends[0] = 7.4n
-let ends[1] = 29.4n
-let ends[2] = 44.4n
+let ends[0] = 5.4n
+let ends[1] = 21.4n
+let ends[2] = 32.4n
 let sin_out = vector(3)
 let cos_out = vector(3)
 let flag1_v = vector(3)
@@ -147,8 +147,8 @@ while k lt 3
   let s2 = t2
   let s1 = s2 - swindow
   let s0 = s1 - swindow
-  let capture = phases[k] + 8n
-  let from_sel = phases[k] + 4.75n
+  let capture = phases[k] + 6n
+  let from_sel = phases[k] + 2.75n
   let m_s = 1e30
   let m_c = 1e30
   let m_f1 = 1e30
