@@ -7,7 +7,9 @@ caepa60 bias block, stage currents after a slow supply ramp
 * over 10 us. Each stage's current for one emitter is read against the
 * current of its one-emitter reference 5 us after the ramp. The emitter
 * counts below are those of cells/driver.spice (12) and cells/output.spice
-* (20).
+* (20). Each reference's own current is read against its share of IREF,
+* six and nine times 100 uA in cells/bias.spice, since a mirror that fails
+* moves a reference and its stage together and leaves their ratio alone.
 .include cells/coil.spice
 .include cells/driver.spice
 .include cells/output.spice
@@ -71,5 +73,22 @@ end
 print driver_ratio
 print output_ratio
 print iq_ratio
+
+* each reference against its share of IREF, the one farthest from 1
+let driver_reference = m_refd/600u
+let output_reference = m_refo/900u
+let ref_ratio = driver_reference
+if abs(log10(output_reference)) gt abs(log10(driver_reference))
+  let ref_ratio = output_reference
+end
+if vecmax(abs(m_refd)) ge 1e29
+  let ref_ratio = 1e30
+end
+if vecmax(abs(m_refo)) ge 1e29
+  let ref_ratio = 1e30
+end
+print driver_reference
+print output_reference
+print ref_ratio
 .endc
 .end

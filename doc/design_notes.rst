@@ -748,15 +748,13 @@ level split only when its reading lies within the comparator's noise of a
 tap, close enough to a window edge to read either way under the 2 dB that
 the window_edges row allows, so a majority of three decides as well as one
 of five wherever a code is judged. While the detector settles after a step,
-the middle sample decides. In the macro bench as it stands, the second
-low-tap sample falls 6.3 ns into a step against 7.3 ns for the third of
-five, and the step from -11 to -1.5 dBm crosses the low tap 2.8 ns in at
-slow_hot.
+the middle sample decides, and the macro bench gives each level 8.75 ns
+before the first sample that must see it (section 28), against 2.8 ns for
+the step from -11 to -1.5 dBm to cross the low tap at slow_hot.
 
 The logic now takes three samples on each tap and two of three decide. A
-reading takes 11 cycles and the first after TEST_EN rises 13, so each of
-the macro bench's three readings could be 4 ns shorter, 12 of its 69
-simulated ns or about 19 of the 110 CPU minutes. The phase counter is a
+reading takes 11 cycles and the first after TEST_EN rises 13, so three
+readings take 12 ns less than with five samples. The phase counter is a
 twisted ring of six flops that counts 11 phases, and each tally is a
 two-bit thermometer whose second bit is the decision. The phases of a
 reading are given below. Phase 0 is the all-zero reset code in the first
@@ -834,3 +832,103 @@ byte for byte, since the model's comparator is noiseless and every sample
 of a reading agrees. The planted logic fault had let two high samples of
 five count as above the high tap. It now lets one of three count, and the
 logic bench reads 13 failures with it applied to a copy of 0fa85fe.
+
+28. A whole run under 180 CPU minutes
+=====================================
+
+The whole run of 98e556f summed 266 CPU minutes: the macro bench 110 (ten
+runs), compression 58 (eight), detector 56 (46), model 12, comparator 11
+and the flow 7. CI has 120 minutes and a machine may have two cores, so a
+whole run must stay under 180. Each lever below was run once against the
+setting it replaced, at tt unless the text says otherwise, on the
+eight-core machine while other runs shared it. CPU times taken under
+different loads differ by up to a third, so ngspice's own count of Newton
+iterations (``rusage all``) is given where two settings are compared.
+
+The macro bench. Its three readings were 23 ns apart, each with a 2 ns
+lead and its own TEST_EN pulse, 69 ns in all. TEST_EN now rises once and
+stays high, since the test logic reads again at the end of each reading,
+and each drive step starts as soon as the samples that it could disturb
+are in: the second step once the first reading's low-tap samples are
+taken (its rise stays under the high tap), the top step once the second
+reading's high-tap samples are taken. Each level then holds 8.75 ns before
+the first sample that must see it, against 5.25 ns before, and the bench
+simulates 38.1 ns with the readings of section 27 (50.1 ns with five
+samples a tap). The error control held the step near 0.72 ps with 1 ps as
+its bound and rejected one point in five; with the bound at 0.9 ps it
+rejects hardly any at the lower steps, and the old schedule took 395764
+iterations in place of 427530, with the gain 0.02 dB and the supply power
+0.01 % from the 1 ps run. A reltol of 3e-4 in place of 1e-4 then took
+219601 iterations in place of 281685 on the 50 ns schedule. Against a run
+at a reltol of 3e-5 (569518 iterations, gain 17.349 dB, supply power
+49.163 mW), the reltol of 1e-4 read 17.296 dB and 49.185 mW and 3e-4
+17.290 dB and 49.129 mW. With all three, one run took 251, 227, 280 and
+342 s at tt, slow_hot, slow_cold and fast_cold on a machine loaded to
+about five runs, and read the same codes, the same tap settling within
+0.01 ns and the two lower steps within 0.05 dB of the run of 98e556f.
+
+The compression bench. Its settled levels ran from 2.5 dB under the scan's
+estimate until 2 dB past the crossing, six levels of 4 ns at tt. The P1dB,
+PAE and Vce figures are interpolated between the two levels that bracket
+the crossing, 1 dB apart, and the settling rows are judged at those two,
+so the levels now run from 1.5 dB under the estimate until the first at or
+under the 1 dB line: three levels at tt and slow_hot, where the settled
+crossing lay 0.1 dB above the scan's estimate. At tt P1dB read 6.30 dBm in
+both, and at slow_hot 3.41 against 3.39 dBm. A placement in between, from
+2 dB under the estimate until 1 dB past the crossing, read 6.34 dBm at tt:
+where the levels fall moves the interpolated P1dB by a few hundredths of a
+dB. A reltol of 3e-4 took 281685 iterations in place of 337564 and read
+P1dB 0.002 dB and PAE 0.01 point lower. Steps bounded at 0.7 and 0.8 ps in
+place of 0.5 ps saved nothing, because the error control rejected 24865
+and 29532 points in place of 10328 near full drive. One run now takes
+about 230 s at tt and slow_hot against about 414 s.
+
+The detector bench. Its levels were held 12 ns and then 8 ns each, 76 ns
+in all, and read over their last 60 cycles. Each level is now held until
+its reading settles and carried to its end value from three windows, as
+the compression bench does for the DET pins (``benches/detector.sp``).
+The holds came to 44 ns at tt, 28 at fast_cold, 45 at slow_cold and 67 at
+slow_hot. Against a run with every level held 16 ns (146 ns, 102 s of CPU),
+the readings at tt lay within 0.031 dB in 36 s; a looser criterion, the
+part still to come under a 25th of the reading in place of a 50th, took
+25 s and read up to 0.073 dB low, and was not taken. The typical table was
+remade from the new readings (``make detector-table``).
+
+The comparator bench. It stepped away from each tap by 40 mV until a level
+failed, then halved four times, 36 transients at tt. It now doubles its
+step after each pass and halves until the interval is 2.5 mV, and found
+the same edges (833.46 and -49.08 mV at tt) in 28 transients. Each
+transient starts from an operating point that needs dynamic gmin stepping,
+which a shorter walk also saves.
+
+Before sign-off, ``make test`` ran the detector bench at tt three times
+(with VDD at 1.08 and 1.32 V too) to write the table that the rebuilt check
+compares. The check now reads the table that the sign-off run's own
+detector bench writes at tt.
+
+The bias generator drawn in fewer, taller fingers. Extraction gives one
+device for each drawn finger, so the bias generator is simulated as 34 MOS
+devices where its schematic evaluates 9, and the first 6 ns of the macro
+bench at tt took 36.9 s of analysis with the extracted cell against 30.2 s
+with the schematic one, over the same 8276 time points. A drawing with the
+mirror in 19, 57 and 38 um fingers and the helpers and input devices in
+fewer fingers (15 devices, tie columns at both ends of the tall groups for
+LU.a, 20584 um2 against 14381) passed DRC, LVS and its own block row, but
+every stage current fell to about a quarter. The kit's sg13_lv_pmos model
+stops adding current once a finger is wider than about 20 um: at L = 1 um,
+0.8 V drain-source and 0.65 V gate-source at tt, one finger carried 18.7,
+36.5, 53.8, 62.0, 62.2, 55.4, 37.6 and 28.8 uA at 5, 10, 15, 19, 20, 25, 38
+and 57 um, and the other three corners peak at the same width. The 19 um
+finger is therefore the widest usable one, the mirror keeps its 22
+fingers, and the drawing was not kept. With that trial the least gain read
+3.1 to 9.1 dB at the four corners and the start-up ratio 0.15 to 0.26,
+while the bias configuration's own row, a ratio of stage current to
+reference current, still read 1.07 to 1.23, since both fell together. The
+bias configuration now holds each reference's own current against its
+share of IREF too (reference_current, 0.89 to 1.03 at the four corners in
+``signoff sim signoff/bias.toml block_bias``), which that drawing would
+have failed at about 0.22.
+Fewer fingers for the input NMOS alone (two devices fewer) moved the
+output reference's copy by 0.6 %, and two helper fingers in place of four
+moved the output line's pull-up by 3.75 % at slow_hot, so neither was
+taken for the few percent that it would save.
