@@ -16,9 +16,10 @@ caepa60 output block, short compression sweep with the drawn output stage
 .include cells/amplifier.spice
 .include benches/fixture.inc
 
-* Trapezoidal steps of at most 0.5 ps, as in the compression bench: gear
-* at 1 ps read the small-signal gain about 0.4 dB low and P1dB with it.
-.options method=trap
+* Trapezoidal steps of at most 0.5 ps and reltol 3e-4, as in the
+* compression bench: gear at 1 ps read the small-signal gain about 0.4 dB
+* low and P1dB with it.
+.options method=trap reltol=3e-4
 
 xamp  rfin rfout vcc vdd 0 iref vb_drv vb_drv vb_out vb_out amplifier
 xsup  vcc vdd iref 0 supplies
