@@ -8,7 +8,7 @@ caepa60 compression at 60.5 GHz
 
 * The small-signal level sits at 25 dB under the AC gain, so it lies at
 * least 20 dB under the input P1dB whenever the output P1dB is above -4 dBm.
-* Two detector levels follow at about -4 and 0 dBm out, then a scan in 1 dB
+* Two detector levels follow at about -4 and 0 dBm out, then a scan in 2 dB
 * steps of 0.6 ns finds the crossing roughly. The settled levels step 1 dB
 * from 1.5 dB under that estimate, 4 ns each, until the first one at or
 * under the 1 dB line. The last two then bracket P1dB, where the P1dB, PAE
@@ -81,7 +81,7 @@ let detector_hold = 5n
 let scan_hold     = 0.6n
 let settled_hold  = 4n
 let levels_max    = 32
-let scan_max      = 14
+let scan_max      = 7
 let settled_max   = 12
 let pin_set = $pin_first
 let gain_ac = $gain_ac_text
@@ -200,12 +200,12 @@ while n lt levels_max
           let pin_set = pin_set + 4
           if detector_step ge 2
             let phase = 2
-            let pin_set = pin_set - 3
+            let pin_set = pin_set - 2
             let hold = scan_hold
           end
         else
           let scan_count = scan_count + 1
-          let pin_set = pin_set + 1
+          let pin_set = pin_set + 2
           if scan_count ge scan_max
             let phase = 3
             let pin_set = pin_set - 3.5
