@@ -880,8 +880,12 @@ where the levels fall moves the interpolated P1dB by a few hundredths of a
 dB. A reltol of 3e-4 took 281685 iterations in place of 337564 and read
 P1dB 0.002 dB and PAE 0.01 point lower. Steps bounded at 0.7 and 0.8 ps in
 place of 0.5 ps saved nothing, because the error control rejected 24865
-and 29532 points in place of 10328 near full drive. One run now takes
-about 230 s at tt and slow_hot against about 414 s.
+and 29532 points in place of 10328 near full drive. The scan of 0.6 ns
+levels, which only places the settled levels, now climbs in 2 dB steps in
+place of 1 dB (four levels in place of eight at tt). The bench simulates
+27 to 28 ns at tt and fast_cold against 42 ns, and at tt read P1dB
+6.34 dBm in place of 6.30 dBm with its levels placed 0.3 dB higher. One
+run took about 240 s at tt against about 414 s.
 
 The detector bench. Its levels were held 12 ns and then 8 ns each, 76 ns
 in all, and read over their last 60 cycles. Each level is now held until
