@@ -101,9 +101,11 @@ The table lists every case with its fix and its covering run.
    * - DR9
      - Three of four samples leave a two-two split.
      - minor
-     - Five samples a tap, three of five decide, 00 only for an inconsistent
-       pair, 15 TCLK a reading.
-     - logic bench cases for splits, a tie and an inconsistent pair
+     - An odd count of samples a tap, so no tie, and 00 only for an
+       inconsistent pair. Five samples and 15 TCLK a reading first, now
+       three samples with two of three deciding and 11 TCLK a reading
+       (design note 27).
+     - logic bench cases for splits and an inconsistent pair
    * - DR10
      - One sink shared by the driven HBT and its twin makes DET_P and DET_N
        one node.
@@ -346,10 +348,15 @@ The table lists every case with its fix and its covering run.
        analog netlist about 0.9 ms per Newton iteration with 87 sg13_lv
        devices, 34 of them fingers of the extracted bias generator.
      - serious
-     - Fewer simulated nanoseconds (the macro bench's readings, the
-       detector holds and the compression levels) and fewer devices
-       (fingers drawn as multi-finger devices), aiming under 180 CPU
-       minutes, with no row, corner or sample dropped.
+     - Fewer simulated nanoseconds: the macro bench reads back to back
+       with TEST_EN held high and three samples a tap (38 ns in place of
+       69), the detector levels are held until their reading settles, and
+       the compression bench settles only the levels that bracket P1dB.
+       The macro and compression benches bound their step and run at a
+       reltol of 3e-4. Fewer devices are not to be had: the kit's PMOS
+       model loses current in fingers wider than about 20 um, so the
+       mirror keeps its 19 um fingers. No row, corner or sample is dropped
+       (design note 28).
      - CPU minutes in the README's results
    * - DR34
      - At fast_cold the output power falls past its peak (9.0 to 8.4 dBm
