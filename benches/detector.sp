@@ -92,7 +92,7 @@ let levels    = 9
 let window    = 60/60.5e9
 let hold_min  = 3n
 let hold_step = 1n
-let hold_max  = 16n
+let hold_max  = 24n
 let ratio_max = exp(-window/4n)
 let share_max = 0.02
 let step_end  = vector(9)*0
