@@ -6,12 +6,18 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from measure.errors import MeasureError
 
 Z0         = 50.0
 CARRIER_HZ = 60.5e9
+
+# Tolerances far under the printed precision, so that the last bits of a
+# simulation, which differ between CPUs, never reach a written parameter.
+TOLERANCE   = 1e-14
+EVALUATIONS = 20000
+DIGITS      = 4
 
 
 class ModelFitError(MeasureError):
@@ -27,11 +33,19 @@ def _array(values, what, complex_ok=False):
     return array
 
 
+def _solve(residual, start, **options):
+    result = least_squares(residual, start, ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE,
+                           max_nfev=EVALUATIONS, **options)
+    if result.status <= 0:
+        raise ModelFitError(f"a fit stopped unconverged: {result.message}")
+    return result
+
+
 def _least_cost(residual, starts, bounds):
     """The least-squares fit of least cost over several starting points."""
     best = None
     for start in starts:
-        result = least_squares(residual, start, bounds=bounds)
+        result = _solve(residual, start, bounds=bounds)
         if best is None or result.cost < best.cost:
             best = result
     return best
@@ -188,8 +202,8 @@ def fit_resonances(freq, gain_db, count):
         scale = [1.0] + [1e9, 1.0] * count
         bounds_low = [1e-3] + [0.2 * low, 0.0] * count
         bounds_high = [1e3] + [5.0 * high, 50.0] * count
-        result = least_squares(lambda q: model(q) - gain_db, start, x_scale=scale,
-                               bounds=(bounds_low, bounds_high))
+        result = _solve(lambda q: model(q) - gain_db, start, x_scale=scale,
+                        bounds=(bounds_low, bounds_high))
         worst = float(np.max(np.abs(result.fun)))
         if best is None or worst < best[1]:
             best = (result.x, worst)
@@ -273,7 +287,7 @@ def fit_network(freq, impedance, carrier_tolerance_ohm=0.05):
             kinds = ELEMENTS[topology]
             low = np.log([ELEMENT_RANGE[kind][0] for kind in kinds])
             high = np.log([ELEMENT_RANGE[kind][1] for kind in kinds])
-            result = least_squares(residual, np.clip(np.log(start), low, high), bounds=(low, high))
+            result = _solve(residual, np.clip(np.log(start), low, high), bounds=(low, high))
             values = tuple(float(v) for v in np.exp(result.x))
             miss = np.abs(network_impedance(topology, values, freq) - impedance)
             candidate = Network(topology, values, float(miss.max()), float(miss[0]))
@@ -288,17 +302,15 @@ def fit_network(freq, impedance, carrier_tolerance_ohm=0.05):
 
 def network_lines(name, network):
     """A two-terminal ngspice subcircuit NAME a b for a fitted network."""
-    values = network.values
+    values = [f"{value:.{DIGITS}g}" for value in network.values]
     lines = [f".subckt {name} a b"]
     if network.topology == "rl_rc":
-        lines += [f"r1 a m1 {values[0]:.6g}", f"l1 m1 b {values[1]:.6g}",
-                  f"r2 a m2 {values[2]:.6g}", f"c2 m2 b {values[3]:.6g}"]
+        lines += [f"r1 a m1 {values[0]}", f"l1 m1 b {values[1]}",
+                  f"r2 a m2 {values[2]}", f"c2 m2 b {values[3]}"]
     elif network.topology == "rc_shunt":
-        lines += [f"r1 a m1 {values[0]:.6g}", f"r2 m1 b {values[1]:.6g}",
-                  f"c2 m1 b {values[2]:.6g}"]
+        lines += [f"r1 a m1 {values[0]}", f"r2 m1 b {values[1]}", f"c2 m1 b {values[2]}"]
     elif network.topology == "rl_shunt":
-        lines += [f"r1 a m1 {values[0]:.6g}", f"r2 m1 b {values[1]:.6g}",
-                  f"l2 m1 b {values[2]:.6g}"]
+        lines += [f"r1 a m1 {values[0]}", f"r2 m1 b {values[1]}", f"l2 m1 b {values[2]}"]
     else:
         raise ModelFitError(f"unknown topology {network.topology}")
     return "\n".join(lines + [".ends"]) + "\n"
@@ -468,6 +480,20 @@ def detector_reading(vout, r0, c, nvt):
     return r0 + nvt * ln_bessel_i0(c * np.asarray(vout, dtype=float) / nvt)
 
 
+def detector_edge_dbm(tap, r0, c, nvt, low_dbm=-40.0, high_dbm=30.0):
+    """Output power in dBm at which the law's reading crosses a tap."""
+    def miss(pout_dbm):
+        vout = np.sqrt(2 * Z0 * 1e-3 * 10 ** (pout_dbm / 10))
+        return float(detector_reading(vout, r0, c, nvt)) - tap
+
+    if not all(np.isfinite(v) for v in (tap, r0, c, nvt)):
+        raise ModelFitError("tap or law is not finite")
+    if not miss(low_dbm) < 0 < miss(high_dbm):
+        raise ModelFitError(f"the law does not cross {1e3 * tap:.2f} mV between {low_dbm:g} "
+                            f"and {high_dbm:g} dBm")
+    return float(brentq(miss, low_dbm, high_dbm, xtol=1e-9))
+
+
 class Detector(NamedTuple):
     r0:       float     # V
     c:        float
@@ -521,7 +547,7 @@ def write_params(path, params, first_line):
             raise ModelFitError(f"parameter name {name} is not a plain identifier")
         if not np.isfinite(value):
             raise ModelFitError(f"parameter {name} is not finite")
-        lines.append(f"localparam real {name:<{width}} = {value:.8g};")
+        lines.append(f"localparam real {name:<{width}} = {value:.{DIGITS}g};")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

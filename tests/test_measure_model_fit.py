@@ -6,11 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.model_fit import (ModelFitError, detector_reading, fit_compression, fit_detector,
-                               fit_load_shift, fit_network, fit_resonances, fit_supply,
-                               join_ports, load_shift_db, load_shift_law, network_impedance,
-                               network_lines, rapp, read_params, read_sweep, resonance_db,
-                               split_chain, supply_current, write_params)
+from measure.model_fit import (DIGITS, ModelFitError, detector_edge_dbm, detector_reading,
+                               fit_compression, fit_detector, fit_load_shift, fit_network,
+                               fit_resonances, fit_supply, join_ports, load_shift_db,
+                               load_shift_law, network_impedance, network_lines, rapp,
+                               read_params, read_sweep, resonance_db, split_chain,
+                               supply_current, write_params)
 
 CASES = Path(__file__).parent / "cases"
 HARMONICS = np.array([60.5e9, 121e9, 181.5e9])
@@ -298,6 +299,20 @@ def test_detector_worst_in_either_order():
         assert fit_detector(POUT, reading).worst_db > 0.1
 
 
+def test_detector_edge_inverts_the_law():
+    law = (0.0339, 0.711, 0.0288)
+    for pout_dbm in (-5.2, 1.9):
+        tap = float(detector_reading(_vout(pout_dbm), *law))
+        assert detector_edge_dbm(tap, *law) == pytest.approx(pout_dbm, abs=1e-6)
+
+
+def test_detector_edge_refuses_a_tap_out_of_reach():
+    with pytest.raises(ModelFitError, match="does not cross"):
+        detector_edge_dbm(0.02, 0.0339, 0.711, 0.0288)
+    with pytest.raises(ModelFitError):
+        detector_edge_dbm(np.nan, 0.0339, 0.711, 0.0288)
+
+
 def test_detector_refuses_a_falling_reading():
     reading = detector_reading(_vout(POUT), 0.034, 0.711, 0.0288)
     with pytest.raises(ModelFitError):
@@ -312,8 +327,71 @@ def test_detector_refuses_a_falling_reading():
 
 def test_params_round_trip(tmp_path):
     path = tmp_path / "caepa60_params.svh"
-    write_params(path, {"g_drv": 1.83836, "vsat_out": 0.8717743}, "// test")
-    assert read_params(path) == {"g_drv": 1.83836, "vsat_out": 0.8717743}
+    write_params(path, {"g_drv": 1.838, "f1_drv": 56.19e9}, "// test")
+    assert read_params(path) == {"g_drv": 1.838, "f1_drv": 56.19e9}
+
+
+def test_params_are_written_to_fixed_digits(tmp_path):
+    path = tmp_path / "caepa60_params.svh"
+    write_params(path, {"vsat_out": 0.871774321, "f1_out": 45721907874.5}, "// test")
+    assert DIGITS == 4
+    assert read_params(path) == {"vsat_out": 0.8718, "f1_out": 4.572e10}
+
+
+# ----------------------------------------------------------------------------
+# Printed parameters against the last bits of the data
+# ----------------------------------------------------------------------------
+# Simulations differ in their last bits between CPUs. Each fit below gets
+# laws with a ripple, as a simulation gives, and the same data again with
+# every value moved by 1e-9 of itself; the written files must be equal.
+
+RIPPLE = np.sin(np.arange(24) * 2.3)
+
+
+def _nudged(values, seed):
+    values = np.asarray(values)
+    signs = np.random.default_rng(seed).choice([-1.0, 1.0], values.shape)
+    return values * (1 + 1e-9 * signs)
+
+
+def _fits(freq, gain_db, harmonics, vin, vout, current, shift, pout, reading):
+    driver = fit_resonances(freq, gain_db, 2)
+    network = fit_network(HARMONICS, harmonics)
+    law = fit_compression(vin, vout, 2.5, least_db=0.3)
+    supply = fit_supply(vin, current)
+    load = fit_load_shift(vin, shift)
+    detector = fit_detector(pout, reading)
+    values = [driver.gain, *driver.centres, *driver.qualities, *network.values,
+              law.a, law.vsat, law.p, supply.iq, supply.di, supply.vk, supply.m,
+              load.lmax, load.vl, load.n, detector.r0, detector.c, detector.nvt]
+    return {f"p{k}": value for k, value in enumerate(values)}
+
+
+def test_written_parameters_ignore_the_last_bits(tmp_path):
+    freq = np.linspace(50e9, 70e9, 41)
+    gain_db = resonance_db(freq, 1.86, (56.2e9, 75.8e9), (2.67, 1.28)) \
+        + 0.02 * np.sin(np.arange(freq.size) * 2.3)
+    harmonics = network_impedance("rl_rc", (0.67, 43.3e-12, 15.7, 116e-15), HARMONICS) \
+        * np.array([1.0, 1.05, 0.9])
+    vin = _levels()
+    vout = rapp(vin, 2.5, 0.3, 1.4, 0.62) * 10 ** (0.01 * RIPPLE[:vin.size] / 20)
+    current = supply_current(vin, 8e-3, 24e-3, 0.58, 2.2) * (1 + 0.002 * RIPPLE[:vin.size])
+    shift = load_shift_law(vin, 0.42, 0.29, 4.2) + 0.01 * RIPPLE[:vin.size]
+    reading = detector_reading(_vout(POUT), 0.034, 0.711, 0.0288) * (1 + 0.003 * RIPPLE[:POUT.size])
+    data = (freq, gain_db, harmonics, vin, vout, current, shift, POUT, reading)
+
+    clean = _fits(*data)
+    write_params(tmp_path / "clean.svh", clean, "// test")
+    for seed in range(3):
+        nudged = [data[0]] + [_nudged(values, seed * 10 + k) for k, values in enumerate(data[1:])]
+        moved = _fits(*nudged)
+        write_params(tmp_path / "nudged.svh", moved, "// test")
+        assert (tmp_path / "nudged.svh").read_text() == (tmp_path / "clean.svh").read_text()
+
+        # each value moves by under a hundredth of its last printed digit
+        for name, value in clean.items():
+            digit = 10.0 ** (np.floor(np.log10(abs(value))) - DIGITS + 1)
+            assert abs(moved[name] - value) < 0.01 * digit, name
 
 
 @pytest.mark.parametrize("case", ["model_params_garbled.svh", "model_params_twice.svh",
