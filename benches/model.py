@@ -2,6 +2,7 @@
 # model.py  block runs, fits and check of the real-number model
 # ----------------------------------------------------------------------------
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -10,28 +11,31 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from measure import compression, model_fit, waveform
+from measure import compression, model_fit, waveform, window
 from measure.errors import MeasureError
 
-SENTINEL      = 1e29            # the decks' value for a failed meas
-CARRIER_HZ    = 60.5e9
+SENTINEL         = 1e29            # the decks' value for a failed meas
+CARRIER_HZ       = 60.5e9
 # Block levels are set as the output that the chain would give if it were
 # linear; the level at -6 only brings the sweep up to the first read one.
-SMALL_DB      = -31.0
-BLOCK_DB      = [-6.0] + list(np.arange(-4.0, 12.5, 1.0))
-DETECTOR_DBM  = np.arange(-12.0, 10.0, 3.0)                 # at RFOUT
-DETECTOR_TAU  = 4e-9            # slowest DET pin settling, at slow_hot
-FIRST_HOLD    = 10e-9           # detector steps
-HOLD          = 6e-9
-BLOCK_HOLD    = 0.6e-9          # model_blocks.sp
-CHAIN_HOLDS   = (2e-9, 3e-9)    # model_chain.sp, lead to the first held level and the others
-AGREEMENT_DB  = 0.3             # transient small-signal gain against the AC gain
-FIT_DB        = 0.1             # worst gain fit over the band
-DRIFT_DB      = 0.05            # reference levels still to drift
-SWEEP_DBM     = (-40.0, 5.0, 0.05)
-MODEL_SOURCES = ("model/caepa60_model.sv", "model/caepa60_model_tb.sv", "rtl/caepa60_test.sv")
-OUTPUT_NX     = 10
-TIME_SLACK    = 2e-12           # a stop lands within a step of its time
+# Above 12 the levels go on to full drive where the chain's gain asks for it.
+SMALL_DB         = -31.0
+BLOCK_DB         = [-6.0] + list(np.arange(-4.0, 12.5, 1.0))
+DETECTOR_DBM     = np.arange(-12.0, 10.0, 3.0)          # at RFOUT
+DETECTOR_TAU     = 4e-9            # slowest DET pin settling, at slow_hot
+DETECTOR_AGREE   = 0.003           # settled estimates one window apart, of the reading
+DETECTOR_WINDOWS = (8, 5, 20)      # first level, least and most windows a level
+BLOCK_HOLD       = 0.6e-9          # model_blocks.sp
+CHAIN_HOLDS      = (2e-9, 3e-9)    # model_chain.sp, lead to the first held level and the others
+FULL_WINDOWS     = (3, 8)          # model_chain.sp, least and most windows at full drive
+AGREEMENT_DB     = 0.3             # transient small-signal gain against the AC gain
+FIT_DB           = 0.1             # worst gain fit over the band
+DRIFT_DB         = 0.05            # reference levels still to drift
+FULL_DRIFT_DB    = 0.04            # the full-drive level ends under this drift
+SWEEP_DBM        = (-40.0, 5.0, 0.05)
+MODEL_SOURCES    = ("model/caepa60_model.sv", "model/caepa60_model_tb.sv", "rtl/caepa60_test.sv")
+OUTPUT_NX        = 10
+TIME_SLACK       = 2e-12           # a stop lands within a step of its time
 
 
 class BenchError(MeasureError):
@@ -61,9 +65,16 @@ def deck(template, run_dir, name, setup, **fields):
     return path
 
 
+DECK_MINUTES = {}
+
+
 def ngspice(path, run_dir):
     log = path.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run(["ngspice", "-b", path.name], log, run_dir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    DECK_MINUTES[path.name] = (after.ru_utime + after.ru_stime
+                               - before.ru_utime - before.ru_stime) / 60
     text = log.read_text(errors="replace")
     for marker in ("Error", "error:", "imestep too small"):
         if marker in text:
@@ -92,6 +103,22 @@ def amplitude(sin, cos):
 
 def emf(pin_dbm):
     return np.sqrt(0.4 * 10 ** (np.asarray(pin_dbm) / 10))
+
+
+FULL_PARAMS = re.compile(r"^\.param\s+p1db_input_tt\s*=\s*(\S+)\s*$"
+                         r"|^\.param\s+full_dbm\s*=\s*\{p1db_input_tt\s*\+\s*(\S+)\}\s*$",
+                         re.MULTILINE)
+
+
+def full_drive_dbm(path):
+    """The macro's full drive, available at RFIN, as the macro bench sets it."""
+    found = FULL_PARAMS.findall(Path(path).read_text())
+    p1db = [float(first) for first, _ in found if first]
+    above = [float(second) for _, second in found if second]
+    if len(p1db) != 1 or len(above) != 1:
+        raise BenchError(f"{path}: p1db_input_tt and full_dbm = {{p1db_input_tt + X}} "
+                         "must each be set once")
+    return round(p1db[0] + above[0], 6)
 
 
 def main():
@@ -153,12 +180,19 @@ def main():
     # AM-AM and supply current, both stages apart
     # ------------------------------------------------------------------------
     networks = run_dir / "model_networks.spice"
+    digits = model_fit.DIGITS
     networks.write_text(model_fit.network_lines("driver_load", load_network)
                         + model_fit.network_lines("output_source", source_network)
-                        + f".param emf_ratio = {abs(open_circuit):.8g}\n"
-                        + f".param emf_phase = {np.angle(open_circuit):.8g}\n"
-                        + f".param emf_degrees = {np.angle(open_circuit, deg=True):.8g}\n")
-    levels = np.concatenate([[SMALL_DB], BLOCK_DB]) - chain_ac_db
+                        + f".param emf_ratio = {abs(open_circuit):.{digits}g}\n"
+                        + f".param emf_phase = {np.angle(open_circuit):.{digits}g}\n"
+                        + f".param emf_degrees = {np.angle(open_circuit, deg=True):.{digits}g}\n")
+    full_dbm = full_drive_dbm(root / "benches/macro_drive.inc")
+    top_db = max(BLOCK_DB[-1], float(np.ceil(full_dbm + chain_ac_db)))
+    block_db = BLOCK_DB + list(np.arange(BLOCK_DB[-1] + 1.0, top_db + 0.5, 1.0))
+    levels = np.concatenate([[SMALL_DB], block_db]) - chain_ac_db
+    if levels[-1] < full_dbm - 1e-9:
+        raise BenchError(f"the block runs stop at {levels[-1]:.2f} dBm, under full drive "
+                         f"({full_dbm:.2f} dBm)")
     level_lines = "\n".join([f"let level = vector({levels.size})"]
                             + [f"let level[{k}] = {value:.4f}" for k, value in enumerate(levels)])
     ngspice(deck(root / "benches/model_blocks.sp", run_dir, "model_blocks.sp",
@@ -227,25 +261,30 @@ def main():
     # Detector law and taps
     # ------------------------------------------------------------------------
     count = DETECTOR_DBM.size
-    ramp = 20 / CARRIER_HZ
-    points = [(0.0, 0.0), (ramp, float(2 * np.sqrt(0.1 * 10 ** (DETECTOR_DBM[0] / 10))))]
-    for k in range(1, count):
-        edge = FIRST_HOLD + (k - 1) * HOLD
-        points += [(edge, points[-1][1]),
-                   (edge + ramp, float(2 * np.sqrt(0.1 * 10 ** (DETECTOR_DBM[k] / 10))))]
-    drive = "vamp  amp 0 pwl(" + "\n+ ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-    stop = FIRST_HOLD + (count - 1) * HOLD
+    level_lines = "\n".join([f"let level = vector({count})"]
+                            + [f"let level[{k}] = {value:.4f}"
+                               for k, value in enumerate(DETECTOR_DBM)])
     ngspice(deck(root / "benches/model_detector.sp", run_dir, "model_detector.sp",
                  "\n".join(f".include {path}"
                            for path in (header, netlist, root / "benches/fixture.inc")),
-                 DRIVE=drive, COUNT=count, STOP=f"{stop:.6g}", HOLD_FIRST=f"{FIRST_HOLD:.6g}",
-                 HOLD=f"{HOLD:.6g}"), run_dir)
+                 FIRST=f"{DETECTOR_DBM[0]:.4f}", LEVELS=level_lines, COUNT=count,
+                 TAU=f"{DETECTOR_TAU:.6g}", AGREE=f"{DETECTOR_AGREE:.6g}",
+                 FIRST_WINDOWS=DETECTOR_WINDOWS[0], LEAST_WINDOWS=DETECTOR_WINDOWS[1],
+                 MOST_WINDOWS=DETECTOR_WINDOWS[2]), run_dir)
     detector = waveform.read_wrdata(run_dir / "model_detector.txt",
                                     ("out_sin", "out_cos", "det_first", "det_prev", "det_last",
-                                     "tap_low", "tap_high", "spacing"))
-    for name in ("det_first", "det_prev", "det_last"):
+                                     "tap_low", "tap_high", "spacing", "t_end", "windows",
+                                     "settled"))
+    for name in ("out_sin", "out_cos", "det_first", "det_prev", "det_last"):
         if (np.abs(detector[name]) >= SENTINEL).any():
             raise BenchError(f"a meas of {name} failed in the deck")
+    unsettled = DETECTOR_DBM[detector["settled"] < 0.5]
+    if unsettled.size:
+        raise BenchError(f"the detector levels at {', '.join(f'{v:+.0f}' for v in unsettled)} dBm "
+                         f"did not settle within {DETECTOR_WINDOWS[2]} windows")
+    lengths = np.diff(np.concatenate([[0.0], detector["t_end"]]))
+    if (np.abs(lengths - detector["windows"] * detector["spacing"]) > TIME_SLACK).any():
+        raise BenchError("the detector levels did not reach the end of their windows")
     pout_detector = waveform.power_dbm(amplitude(detector["out_sin"], detector["out_cos"]))
     reading = np.array([compression.settled_value(first, prev, last, spacing, DETECTOR_TAU)
                         for first, prev, last, spacing in zip(
@@ -254,9 +293,9 @@ def main():
     law = model_fit.fit_detector(pout_detector, reading)
     fitted = model_fit.detector_reading(np.sqrt(0.1 * 10 ** (pout_detector / 10)),
                                         law.r0, law.c, law.nvt)
-    for power, value, expected in zip(pout_detector, reading, fitted):
+    for power, value, expected, held in zip(pout_detector, reading, fitted, detector["windows"]):
         print(f"# detector at {power:+.2f} dBm: {1e3 * value:.2f} mV settled, "
-              f"law {1e3 * expected:.2f} mV")
+              f"law {1e3 * expected:.2f} mV, held {held:.0f} windows")
     params.update({"r0_det": law.r0, "c_det": law.c, "nvt_det": law.nvt,
                    "tap_low": float(detector["tap_low"][0]),
                    "tap_high": float(detector["tap_high"][0]), "vcc": vcc})
@@ -264,10 +303,15 @@ def main():
     # ------------------------------------------------------------------------
     # Model in Icarus
     # ------------------------------------------------------------------------
+    # the model, its bench and the figures below all use the written, rounded values
     command = f"signoff sim signoff/caepa60.toml model --corner {corner} --samples 0"
     model_fit.write_params(run_dir / "caepa60_params.svh", params,
                            f"// generated by benches/model.py in {command} (make model-params), "
                            "do not edit")
+    params = model_fit.read_params(run_dir / "caepa60_params.svh")
+    edges = [model_fit.detector_edge_dbm(params[tap], params["r0_det"], params["c_det"],
+                                         params["nvt_det"]) for tap in ("tap_low", "tap_high")]
+    edge_error = window.edge_error(*edges)
     run(["iverilog", "-g2012", "-Wall", "-I", str(run_dir), "-s", "caepa60_model_tb",
          "-o", str(run_dir / "model.vvp")] + [str(root / name) for name in MODEL_SOURCES],
         run_dir / "iverilog.log", run_dir)
@@ -292,11 +336,15 @@ def main():
                             (header, netlist, root / "cells/amplifier.spice",
                              root / "benches/fixture.inc"))
     ngspice(deck(root / "benches/model_chain.sp", run_dir, "model_chain.sp", chain_setup,
-                 AIM=f"{aim.pin_dbm:.4f}"), run_dir)
+                 AIM=f"{aim.pin_dbm:.4f}", FULL=f"{full_dbm:.4f}", FULL_LEAST=FULL_WINDOWS[0],
+                 FULL_MOST=FULL_WINDOWS[1], FULL_DRIFT=f"{FULL_DRIFT_DB:.6g}",
+                 FULL_TAU=f"{compression.thermal_tau(OUTPUT_NX):.6g}"), run_dir)
     chain = waveform.read_wrdata(run_dir / "model_chain.txt",
                                  ("used", "pin_dbm", "t_end", "sin_last", "cos_last", "sin_prev",
                                   "cos_prev", "gain_ref", "spacing", "small_pin", "small_sin",
-                                  "small_cos", "small_end"))
+                                  "small_cos", "small_end", "full_pin", "full_end", "full_sin",
+                                  "full_cos", "full_sin_prev", "full_cos_prev", "half_sin",
+                                  "half_cos", "full_windows"))
     used = chain["used"] > 0.5
     if not used[0] or (np.diff(used.astype(int)) > 0).any():
         raise BenchError("the reference levels are not one leading block")
@@ -324,6 +372,21 @@ def main():
     for level, power, before in zip(pin_chain, pout_chain, pout_prev):
         print(f"# reference {level:+7.2f} dBm in: {power:+7.3f} dBm out, "
               f"gain {power - level:.3f} dB, {power - before:+.4f} dB over the last window")
+    # full drive, held after the last reference level
+    full_hold = chain["full_windows"][0] * chain["spacing"][0]
+    if abs(chain["full_end"][0] - chain["t_end"][used][-1] - full_hold) > TIME_SLACK:
+        raise BenchError("the reference's full-drive level did not last its hold")
+    pout_full = waveform.power_dbm(amplitude(chain["full_sin"][:1], chain["full_cos"][:1]))[0]
+    pout_full_prev = waveform.power_dbm(
+        amplitude(chain["full_sin_prev"][:1], chain["full_cos_prev"][:1]))[0]
+    full_drift = compression.remaining_drift(pout_full_prev, pout_full, chain["spacing"][0], tau)
+    half_dbc = float(waveform.power_dbm(amplitude(chain["half_sin"][:1], chain["half_cos"][:1]))[0]
+                     - pout_full)
+    print(f"# reference {full_dbm:+7.2f} dBm in (full drive): {pout_full:+7.3f} dBm out, "
+          f"{pout_full - pout_full_prev:+.4f} dB over the last window, "
+          f"held {chain['full_windows'][0]:.0f} windows")
+    drift = max(drift, abs(full_drift))
+
     if drift > DRIFT_DB:
         raise BenchError(f"a reference level has {drift:.3f} dB still to drift, "
                          f"at most {DRIFT_DB} dB allowed")
@@ -334,12 +397,14 @@ def main():
         raise BenchError("the reference levels are not 1 dB apart")
     same = model_sweep("model_levels.csv", pin_chain[0], 1.0, pin_chain.size)
     model_point = compression.p1db_referred(same["pin_dbm"], same["pout_dbm"], model_small)
+    at_full = model_sweep("model_full.csv", full_dbm, 1.0, 2)
+    pout_full_model = float(at_full["pout_dbm"][0])
 
     # ------------------------------------------------------------------------
     # Figures
     # ------------------------------------------------------------------------
     for name, value in params.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.{digits}g}")
     print(f"driver_fit_db = {max(driver_gain.worst_db, driver_law.worst_db):.4f}")
     print(f"output_fit_db = {max(output_gain.worst_db, output_law.worst_db):.4f}")
     print(f"driver_supply_fit_pct = {driver_supply.worst_pct:.3f}")
@@ -355,7 +420,16 @@ def main():
     print(f"p1db_model_dbm = {model_point.pout_dbm:.4f}")
     print(f"p1db_dbm = {reference.pout_dbm:.4f}")
     print(f"p1db_error_db = {abs(model_point.pout_dbm - reference.pout_dbm):.4f}")
+    print(f"edge_low_dbm = {edges[0]:.4f}")
+    print(f"edge_high_dbm = {edges[1]:.4f}")
+    print(f"edge_error_db = {edge_error:.4f}")
+    print(f"pout_full_model_dbm = {pout_full_model:.4f}")
+    print(f"pout_full_dbm = {pout_full:.4f}")
+    print(f"pout_full_error_db = {pout_full_model - pout_full:.4f}")
+    print(f"half_full_dbc = {half_dbc:.2f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    for name, minutes in DECK_MINUTES.items():
+        print(f"# {name}: {minutes:.3f} CPU minutes")
     print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.3f}")
 
 

@@ -19,6 +19,12 @@ caepa60 model reference, output P1dB of the RF chain on transistors
 * near the drive. The first held level lies 0.5 dB under the aim; the levels then
 * climb, or fall if the first is already compressed 1 dB, until two of them
 * bracket the compression point. Trapezoidal steps of at most 0.5 ps.
+*
+* A last level at the macro's full drive, the full field, follows. At
+* fast_cold the output stage starts dividing the carrier about 1.2 ns after
+* that step and the output falls by 1.5 dB, so this level is held by
+* windows until its drift settles (see Full drive below), and the half
+* carrier at RFOUT is read with it.
 @SETUP@
 .options method=trap
 
@@ -44,8 +50,10 @@ rsrc  rfs rfin 50
 
 bsin  msin 0 v = v(rfout)*sin(2*pi*60.5e9*time)
 bcos  mcos 0 v = v(rfout)*cos(2*pi*60.5e9*time)
+bhsin mhsin 0 v = v(rfout)*sin(pi*60.5e9*time)
+bhcos mhcos 0 v = v(rfout)*cos(pi*60.5e9*time)
 
-.save v(rfout) v(msin) v(mcos)
+.save v(rfout) v(msin) v(mcos) v(mhsin) v(mhcos)
 
 .control
 set num_threads=1
@@ -166,6 +174,62 @@ while n lt levels_max
   resume
 end
 
+* ----------------------------------------------------------------------------
+* Full drive
+* ----------------------------------------------------------------------------
+* Held until its output power has at most the drift field still to come,
+* extrapolated over the tau field as compression.remaining_drift does,
+* after at least the least field of windows and at most the most field.
+* The script judges the drift again.
+let full_level = @FULL@
+let held = @FULL_LEAST@
+let drift_db = @FULL_DRIFT@
+let decay = exp(-window/@FULL_TAU@)
+alter vlvl dc = $&full_level
+let tend = tnow + held*window
+delete all
+stop when time > $&tend
+resume
+
+while 1
+  let full_time = time[length(time) - 1]
+  let t1 = full_time - window
+  let t0 = t1 - window
+  let m_sl = 1e30
+  let m_cl = 1e30
+  let m_sp = 1e30
+  let m_cp = 1e30
+  meas tran m_sl avg v(msin) from=$&t1 to=$&full_time
+  meas tran m_cl avg v(mcos) from=$&t1 to=$&full_time
+  meas tran m_sp avg v(msin) from=$&t0 to=$&t1
+  meas tran m_cp avg v(mcos) from=$&t0 to=$&t1
+  let change = db(sqrt(m_sl^2 + m_cl^2)) - db(sqrt(m_sp^2 + m_cp^2))
+  if abs(change*decay/(1 - decay)) le drift_db
+    break
+  end
+  if held ge @FULL_MOST@
+    break
+  end
+  let held = held + 1
+  let tend = full_time + window
+  delete all
+  stop when time > $&tend
+  resume
+end
+let m_hs = 1e30
+let m_hc = 1e30
+meas tran m_hs avg v(mhsin) from=$&t1 to=$&full_time
+meas tran m_hc avg v(mhcos) from=$&t1 to=$&full_time
+let full_pin = vector(5)*0 + full_level
+let full_end = vector(5)*0 + full_time
+let full_sin = vector(5)*0 + m_sl
+let full_cos = vector(5)*0 + m_cl
+let full_sin_prev = vector(5)*0 + m_sp
+let full_cos_prev = vector(5)*0 + m_cp
+let half_sin = vector(5)*0 + m_hs
+let half_cos = vector(5)*0 + m_hc
+let full_windows = vector(5)*0 + held
+
 let small_pin = vector(5)*0 + $small_pin_text
 let small_sin = vector(5)*0 + $small_sin_text
 let small_cos = vector(5)*0 + $small_cos_text
@@ -174,6 +238,6 @@ let gain_ref = vector(5)*0 + $gain_ac_text
 let spacing = vector(5)*0 + window
 let step = vector(5)
 setscale step
-wrdata model_chain.txt used pin_dbm t_end sin_last cos_last sin_prev cos_prev gain_ref spacing small_pin small_sin small_cos small_end
+wrdata model_chain.txt used pin_dbm t_end sin_last cos_last sin_prev cos_prev gain_ref spacing small_pin small_sin small_cos small_end full_pin full_end full_sin full_cos full_sin_prev full_cos_prev half_sin half_cos full_windows
 .endc
 .end
