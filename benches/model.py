@@ -25,17 +25,20 @@ DETECTOR_DBM     = np.arange(-12.0, 10.0, 3.0)          # at RFOUT
 DETECTOR_TAU     = 4e-9            # slowest DET pin settling, at slow_hot
 DETECTOR_AGREE   = 0.003           # settled estimates one window apart, of the reading
 DETECTOR_WINDOWS = (8, 5, 20)      # first level, least and most windows a level
+DETECTOR_STEP    = 3e-12
 BLOCK_HOLD       = 0.6e-9          # model_blocks.sp
+BLOCK_STEP       = 0.5e-12
 CHAIN_HOLDS      = (2e-9, 3e-9)    # model_chain.sp, lead to the first held level and the others
-FULL_WINDOWS     = (3, 8)          # model_chain.sp, least and most windows at full drive
+CHAIN_EXTRA      = 6               # windows a reference level may be held longer
+CHAIN_STEP       = 0.5e-12
 AGREEMENT_DB     = 0.3             # transient small-signal gain against the AC gain
 FIT_DB           = 0.1             # worst gain fit over the band
 DRIFT_DB         = 0.05            # reference levels still to drift
-FULL_DRIFT_DB    = 0.04            # the full-drive level ends under this drift
+SETTLE_DRIFT_DB  = 0.04            # a reference level is held until under this drift
 SWEEP_DBM        = (-40.0, 5.0, 0.05)
 MODEL_SOURCES    = ("model/caepa60_model.sv", "model/caepa60_model_tb.sv", "rtl/caepa60_test.sv")
 OUTPUT_NX        = 10
-TIME_SLACK       = 2e-12           # a stop lands within a step of its time
+TIME_SLACK       = 2e-12           # timing slack of a stop
 
 
 class BenchError(MeasureError):
@@ -81,16 +84,16 @@ def ngspice(path, run_dir):
             raise BenchError(f"{path.name}: '{marker}' in {log.name}")
 
 
-def check_times(t_end, first, hold, what):
+def check_times(t_end, planned, stops, step, what):
     """Each level must last as long as the sweep planned it.
 
     ngspice can print 'Too many iterations without convergence' at a stop
     condition and carry on, so the time reached, not the log, is the test.
+    Each stop lands up to one time step after its time.
     """
     lengths = np.diff(np.concatenate([[0.0], np.asarray(t_end, dtype=float)]))
-    planned = np.full(lengths.size, hold)
-    planned[0] = first
-    if (np.abs(lengths - planned) > TIME_SLACK).any():
+    late = lengths - np.asarray(planned, dtype=float)
+    if (late < -TIME_SLACK).any() or (late > np.asarray(stops) * step + TIME_SLACK).any():
         raise BenchError(f"the {what} did not reach the end of every level")
 
 
@@ -206,7 +209,7 @@ def main():
             raise BenchError(f"a meas of {name} failed in the deck")
     if not np.allclose(blocks["pin_dbm"], levels, atol=1e-3):
         raise BenchError("the block sweep did not reach every level")
-    check_times(blocks["t_end"], BLOCK_HOLD, BLOCK_HOLD, "block sweep")
+    check_times(blocks["t_end"], np.full(levels.size, BLOCK_HOLD), 1, BLOCK_STEP, "block sweep")
     v_source = emf(blocks["pin_dbm"])
     v_interstage = amplitude(blocks["drv_sin"], blocks["drv_cos"])
     v_input = amplitude(blocks["in_sin"], blocks["in_cos"])
@@ -282,9 +285,8 @@ def main():
     if unsettled.size:
         raise BenchError(f"the detector levels at {', '.join(f'{v:+.0f}' for v in unsettled)} dBm "
                          f"did not settle within {DETECTOR_WINDOWS[2]} windows")
-    lengths = np.diff(np.concatenate([[0.0], detector["t_end"]]))
-    if (np.abs(lengths - detector["windows"] * detector["spacing"]) > TIME_SLACK).any():
-        raise BenchError("the detector levels did not reach the end of their windows")
+    check_times(detector["t_end"], detector["windows"] * detector["spacing"],
+                detector["windows"], DETECTOR_STEP, "detector sweep")
     pout_detector = waveform.power_dbm(amplitude(detector["out_sin"], detector["out_cos"]))
     reading = np.array([compression.settled_value(first, prev, last, spacing, DETECTOR_TAU)
                         for first, prev, last, spacing in zip(
@@ -336,19 +338,21 @@ def main():
                             (header, netlist, root / "cells/amplifier.spice",
                              root / "benches/fixture.inc"))
     ngspice(deck(root / "benches/model_chain.sp", run_dir, "model_chain.sp", chain_setup,
-                 AIM=f"{aim.pin_dbm:.4f}", FULL=f"{full_dbm:.4f}", FULL_LEAST=FULL_WINDOWS[0],
-                 FULL_MOST=FULL_WINDOWS[1], FULL_DRIFT=f"{FULL_DRIFT_DB:.6g}",
-                 FULL_TAU=f"{compression.thermal_tau(OUTPUT_NX):.6g}"), run_dir)
+                 AIM=f"{aim.pin_dbm:.4f}", FULL=f"{full_dbm:.4f}", EXTRA_MOST=CHAIN_EXTRA,
+                 DRIFT=f"{SETTLE_DRIFT_DB:.6g}",
+                 TAU=f"{compression.thermal_tau(OUTPUT_NX):.6g}"), run_dir)
     chain = waveform.read_wrdata(run_dir / "model_chain.txt",
                                  ("used", "pin_dbm", "t_end", "sin_last", "cos_last", "sin_prev",
                                   "cos_prev", "gain_ref", "spacing", "small_pin", "small_sin",
                                   "small_cos", "small_end", "full_pin", "full_end", "full_sin",
                                   "full_cos", "full_sin_prev", "full_cos_prev", "half_sin",
-                                  "half_cos", "full_windows"))
+                                  "half_cos", "full_extra", "extra_windows"))
     used = chain["used"] > 0.5
     if not used[0] or (np.diff(used.astype(int)) > 0).any():
         raise BenchError("the reference levels are not one leading block")
-    check_times(chain["t_end"][used] - CHAIN_HOLDS[0], CHAIN_HOLDS[1], CHAIN_HOLDS[1], "reference")
+    extra = chain["extra_windows"][used]
+    check_times(chain["t_end"][used] - CHAIN_HOLDS[0], CHAIN_HOLDS[1] + extra * chain["spacing"][0],
+                extra + 2, CHAIN_STEP, "reference")
     order = np.argsort(chain["pin_dbm"][used])
     pin_chain = chain["pin_dbm"][used][order]
     pout_chain = waveform.power_dbm(
@@ -369,13 +373,15 @@ def main():
     tau = compression.thermal_tau(OUTPUT_NX)
     drift = max(abs(compression.remaining_drift(previous, last, chain["spacing"][0], tau))
                 for previous, last in zip(pout_prev, pout_chain))
-    for level, power, before in zip(pin_chain, pout_chain, pout_prev):
+    for level, power, before, longer in zip(pin_chain, pout_chain, pout_prev, extra[order]):
         print(f"# reference {level:+7.2f} dBm in: {power:+7.3f} dBm out, "
-              f"gain {power - level:.3f} dB, {power - before:+.4f} dB over the last window")
+              f"gain {power - level:.3f} dB, {power - before:+.4f} dB over the last window, "
+              f"held {longer:.0f} windows longer")
     # full drive, held after the last reference level
-    full_hold = chain["full_windows"][0] * chain["spacing"][0]
-    if abs(chain["full_end"][0] - chain["t_end"][used][-1] - full_hold) > TIME_SLACK:
-        raise BenchError("the reference's full-drive level did not last its hold")
+    full_extra = chain["full_extra"][0]
+    check_times([chain["full_end"][0] - chain["t_end"][used][-1]],
+                [CHAIN_HOLDS[1] + full_extra * chain["spacing"][0]], full_extra + 1, CHAIN_STEP,
+                "reference's full-drive level")
     pout_full = waveform.power_dbm(amplitude(chain["full_sin"][:1], chain["full_cos"][:1]))[0]
     pout_full_prev = waveform.power_dbm(
         amplitude(chain["full_sin_prev"][:1], chain["full_cos_prev"][:1]))[0]
@@ -384,7 +390,7 @@ def main():
                      - pout_full)
     print(f"# reference {full_dbm:+7.2f} dBm in (full drive): {pout_full:+7.3f} dBm out, "
           f"{pout_full - pout_full_prev:+.4f} dB over the last window, "
-          f"held {chain['full_windows'][0]:.0f} windows")
+          f"held {full_extra:.0f} windows longer")
     drift = max(drift, abs(full_drift))
 
     if drift > DRIFT_DB:

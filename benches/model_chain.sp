@@ -11,8 +11,8 @@ caepa60 model reference, output P1dB of the RF chain on transistors
 * As in the compression bench, P1dB is referred to the AC gain of this
 * deck and read between levels 1 dB apart. Each is held 3 ns, and the
 * output is taken over its last 60 cycles and the 60 before them, both
-* clear of the step, from which the script extrapolates the drift still to
-* come. At tt a level held 15 ns from the start settled within 0.02 dB of
+* clear of the step, from which the drift still to come is extrapolated.
+* A level still drifting is held longer by whole windows. At tt a level held 15 ns from the start settled within 0.02 dB of
 * its value 1.5 ns in. A 1 ns level 25 dB under the aim comes first, whose
 * transient gain the script holds to the AC gain. A 1 ns level 2 dB under
 * the first held one then brings the bias lines and the devices' heating
@@ -22,9 +22,8 @@ caepa60 model reference, output P1dB of the RF chain on transistors
 *
 * A last level at the macro's full drive, the full field, follows. At
 * fast_cold the output stage starts dividing the carrier about 1.2 ns after
-* that step and the output falls by 1.5 dB, so this level is held by
-* windows until its drift settles (see Full drive below), and the half
-* carrier at RFOUT is read with it.
+* that step and the output falls by about 1.5 dB, so this level is often
+* held longer. The half carrier at RFOUT is read with it.
 @SETUP@
 .options method=trap
 
@@ -106,6 +105,9 @@ let target = gain_ac - 1
 let window = 60/60.5e9
 let hold = 3n
 let levels_max = 5
+let decay = exp(-window/@TAU@)
+let drift_db = @DRIFT@
+let extra_most = @EXTRA_MOST@
 let pin_dbm  = vector(5)*0
 let sin_last = vector(5)*0 + 1e30
 let cos_last = vector(5)*0 + 1e30
@@ -113,8 +115,10 @@ let sin_prev = vector(5)*0 + 1e30
 let cos_prev = vector(5)*0 + 1e30
 let used     = vector(5)*0
 let t_end    = vector(5)*0
+let extra_windows = vector(5)*0
 let direction = 0
 let gain_before = 0
+let extra = 0
 let n = 0
 let pin_set = aim - 0.5
 alter vlvl dc = $&pin_set
@@ -124,8 +128,11 @@ delete all
 stop when time > $&tend
 resume
 
-* A failed meas keeps its old value, so each starts from a sentinel that
-* the script refuses.
+* A level whose output power has more than the drift field still to come,
+* extrapolated over the tau field as compression.remaining_drift does, is
+* held one window longer, at most the extra_most field of windows; the
+* script judges the drift again. A failed meas keeps its old value, so each
+* starts from a sentinel that the script refuses.
 while n lt levels_max
   let tnow = time[length(time) - 1]
   let t1 = tnow - window
@@ -138,37 +145,46 @@ while n lt levels_max
   meas tran m_cl avg v(mcos) from=$&t1 to=$&tnow
   meas tran m_sp avg v(msin) from=$&t0 to=$&t1
   meas tran m_cp avg v(mcos) from=$&t0 to=$&t1
-  let pin_dbm[n] = pin_set
-  let sin_last[n] = m_sl
-  let cos_last[n] = m_cl
-  let sin_prev[n] = m_sp
-  let cos_prev[n] = m_cp
-  let used[n] = 1
-  let t_end[n] = tnow
-  let gain_now = db(2*sqrt(m_sl^2 + m_cl^2)) + 10 - pin_set
-  let n = n + 1
-
-  * the first level sets the direction, a crossing ends the sweep
-  let compressed = gain_now le target
-  if direction eq 0
-    if compressed
-      let direction = -1
-    else
-      let direction = 1
-    end
+  let change = db(sqrt(m_sl^2 + m_cl^2)) - db(sqrt(m_sp^2 + m_cp^2))
+  let moving = abs(change*decay/(1 - decay)) gt drift_db
+  if moving*(extra lt extra_most)
+    let extra = extra + 1
+    let tend = tnow + window
   else
-    let was_compressed = gain_before le target
-    if compressed ne was_compressed
+    let pin_dbm[n] = pin_set
+    let sin_last[n] = m_sl
+    let cos_last[n] = m_cl
+    let sin_prev[n] = m_sp
+    let cos_prev[n] = m_cp
+    let used[n] = 1
+    let t_end[n] = tnow
+    let extra_windows[n] = extra
+    let gain_now = db(2*sqrt(m_sl^2 + m_cl^2)) + 10 - pin_set
+    let n = n + 1
+
+    * the first level sets the direction, a crossing ends the sweep
+    let compressed = gain_now le target
+    if direction eq 0
+      if compressed
+        let direction = -1
+      else
+        let direction = 1
+      end
+    else
+      let was_compressed = gain_before le target
+      if compressed ne was_compressed
+        break
+      end
+    end
+    let gain_before = gain_now
+    if n ge levels_max
       break
     end
+    let pin_set = pin_set + direction
+    alter vlvl dc = $&pin_set
+    let extra = 0
+    let tend = tnow + hold
   end
-  let gain_before = gain_now
-  if n ge levels_max
-    break
-  end
-  let pin_set = pin_set + direction
-  alter vlvl dc = $&pin_set
-  let tend = tnow + hold
   delete all
   stop when time > $&tend
   resume
@@ -177,21 +193,17 @@ end
 * ----------------------------------------------------------------------------
 * Full drive
 * ----------------------------------------------------------------------------
-* Held until its output power has at most the drift field still to come,
-* extrapolated over the tau field as compression.remaining_drift does,
-* after at least the least field of windows and at most the most field.
-* The script judges the drift again.
+* held and judged as the levels above
 let full_level = @FULL@
-let held = @FULL_LEAST@
-let drift_db = @FULL_DRIFT@
-let decay = exp(-window/@FULL_TAU@)
 alter vlvl dc = $&full_level
-let tend = tnow + held*window
+let extra = 0
+let tend = tnow + hold
 delete all
 stop when time > $&tend
 resume
 
-while 1
+let settling = 1
+while settling
   let full_time = time[length(time) - 1]
   let t1 = full_time - window
   let t0 = t1 - window
@@ -204,17 +216,15 @@ while 1
   meas tran m_sp avg v(msin) from=$&t0 to=$&t1
   meas tran m_cp avg v(mcos) from=$&t0 to=$&t1
   let change = db(sqrt(m_sl^2 + m_cl^2)) - db(sqrt(m_sp^2 + m_cp^2))
-  if abs(change*decay/(1 - decay)) le drift_db
-    break
+  let moving = abs(change*decay/(1 - decay)) gt drift_db
+  let settling = moving*(extra lt extra_most)
+  if settling
+    let extra = extra + 1
+    let tend = full_time + window
+    delete all
+    stop when time > $&tend
+    resume
   end
-  if held ge @FULL_MOST@
-    break
-  end
-  let held = held + 1
-  let tend = full_time + window
-  delete all
-  stop when time > $&tend
-  resume
 end
 let m_hs = 1e30
 let m_hc = 1e30
@@ -228,7 +238,7 @@ let full_sin_prev = vector(5)*0 + m_sp
 let full_cos_prev = vector(5)*0 + m_cp
 let half_sin = vector(5)*0 + m_hs
 let half_cos = vector(5)*0 + m_hc
-let full_windows = vector(5)*0 + held
+let full_extra = vector(5)*0 + extra
 
 let small_pin = vector(5)*0 + $small_pin_text
 let small_sin = vector(5)*0 + $small_sin_text
@@ -238,6 +248,6 @@ let gain_ref = vector(5)*0 + $gain_ac_text
 let spacing = vector(5)*0 + window
 let step = vector(5)
 setscale step
-wrdata model_chain.txt used pin_dbm t_end sin_last cos_last sin_prev cos_prev gain_ref spacing small_pin small_sin small_cos small_end full_pin full_end full_sin full_cos full_sin_prev full_cos_prev half_sin half_cos full_windows
+wrdata model_chain.txt used pin_dbm t_end sin_last cos_last sin_prev cos_prev gain_ref spacing small_pin small_sin small_cos small_end full_pin full_end full_sin full_cos full_sin_prev full_cos_prev half_sin half_cos full_extra extra_windows
 .endc
 .end
