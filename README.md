@@ -203,11 +203,19 @@ equations below, with amplitudes in peak volts at 60.5 GHz or at the given
 frequency. The model bench fits its parameters at each corner from block
 runs of the same netlist that the other benches simulate: the driver and the
 output stage apart, each between networks that match its neighbour's
-impedance at 60.5, 121 and 181.5 GHz, and the detector with the threshold
-string and the comparator alone. It then runs the model in Icarus and the
-RF chain on transistors at 1 dB levels around the model's P1dB, each held
-3 ns, and prints the difference of the two P1dB values referred to the AC
-gain (model_agreement, at most 0.5 dB).
+impedance at 60.5, 121 and 181.5 GHz and driven in 1 dB levels up to at
+least the macro's full drive (-7.3 dBm available), and the detector with
+the threshold string and the comparator alone, each of its levels held
+until the reading settles. It writes the parameters to four significant
+digits and reads them back, so the model in Icarus and the bench's own
+figures use the written values. It then runs the model and the RF chain on
+transistors at 1 dB levels around the model's P1dB, each held 3 ns or
+longer while its output still drifts, and at full drive. It prints the
+difference of the two P1dB values referred to the AC gain
+(model_agreement, at most 0.5 dB), and, from the written detector law and
+taps, the output power at which the model's reading crosses each tap and
+the farther of the two edges from -5 and +2 dBm (model_window_edges, at
+most 2 dB, the bound of the transistor row window_edges).
 
 | Part | Equation |
 |---|---|
@@ -221,31 +229,50 @@ gain (model_agreement, at most 0.5 dB).
 The driver's input is the EMF of the 50 ohm source, and PAE counts the VCC
 supply of both stages. `make model-params` (after `make layout`) runs the
 model bench at the four corners and copies its parameter files to
-`model/params/`. CI refits the parameters in its own model bench run and
-remakes the sweeps from the committed files, but does not remake the
-committed parameter files, so they must be remade with `make
-model-params` after a change to a cell. `make model-sweeps` writes
-`doc/model/` from them: output
-power, gain and PAE from -30 to +5 dBm in 0.25 dB steps, gain from 50 to
-70 GHz, and at tt the reading and FLAG from -10 to +8 dBm in 0.1 dB steps.
-Above the block runs' highest drive (about -5 dBm in at tt) the power sweep
-extrapolates the fitted laws. The table below gives the model bench's
-figures in the whole run of section 3. `make model-params` at d8a08f1
-made the committed parameter files from the same circuits and blocks, and
-the parameters of that run are equal to them.
+`model/params/`. The rebuilt check of a whole run compares each committed
+file with the one that the model bench writes at the same corner in that
+run, so after a change to a cell or to the bench the files must be remade
+with `make model-params` and committed. The fits converge to a relative
+tolerance of 1e-14, far under the written precision, so that the last bits
+of a simulation do not reach the files. Two runs of the bench at each
+corner (`make model-params` at f9384c7 and a second run at 22307ed) wrote
+byte-identical files. `make model-sweeps` writes `doc/model/` from them:
+output power, gain and PAE from -30 to +5 dBm in 0.25 dB steps, gain from
+50 to 70 GHz, and at tt the reading and FLAG from -10 to +8 dBm in 0.1 dB
+steps. Above the block runs' highest drive (-5.4 dBm available
+at tt, -0.5 at slow_hot, -4.7 at slow_cold and -7.1 at fast_cold) the power
+sweep extrapolates the fitted laws.
 
-| Corner | Model P1dB (dBm) | Transistors (dBm) | Difference (dB) | CPU (min) |
+The tables below give the model bench's figures in `make model-params` at
+f9384c7 (`signoff sim signoff/caepa60.toml model --samples 0 -j 2 --corner
+tt,slow_hot,slow_cold,fast_cold`), which made the committed parameter files.
+
+| Corner | Model P1dB (dBm) | Transistors (dBm) | Difference (dB) | Model window edges (dBm) | Edge error (dB) | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 6.15 | 6.27 | 0.11 | -5.24, +1.83 | 0.24 | 3.1 |
+| slow_hot | 3.42 | 3.33 | 0.10 | -4.68, +2.29 | 0.32 | 3.1 |
+| slow_cold | 4.56 | 4.66 | 0.11 | -4.89, +1.97 | 0.11 | 3.2 |
+| fast_cold | 8.21 | 8.27 | 0.06 | -5.47, +1.54 | 0.47 | 3.7 |
+
+The CPU minutes were taken on a shared machine, where runs of the same
+code differ by up to a fifth. At full drive the model and the transistors
+give the output powers below.
+
+| Corner | Model (dBm) | Transistors (dBm) | Model high by (dB) | Half carrier at RFOUT (dBc) |
 |---|---|---|---|---|
-| tt | 6.18 | 6.26 | 0.08 | 2.7 |
-| slow_hot | 3.42 | 3.31 | 0.11 | 2.7 |
-| slow_cold | 4.56 | 4.66 | 0.10 | 3.3 |
-| fast_cold | 8.21 | 8.27 | 0.06 | 3.3 |
+| tt | 7.80 | 7.76 | 0.03 | under -60 |
+| slow_hot | 4.02 | 4.02 | 0.00 | under -60 |
+| slow_cold | 6.45 | 6.42 | 0.03 | under -60 |
+| fast_cold | 9.57 | 8.05 | 1.52 | -12.3 |
 
-The transistor figures sit 0.02 to 0.09 dB from the compression bench's,
-because the model bench holds its own 1 dB levels. In the sweep at tt
-(`make model-sweeps` at d8a08f1) the
-low window edge falls between -5.3 and -5.2 dBm and the high edge between
-+1.8 and +1.9 dBm.
+The model holds up to full drive at tt, slow_hot and slow_cold. At
+fast_cold the output stage divides the carrier at full drive, so the
+transistors' output power falls while the model's stays near its
+saturation. There the model is compared only at the reference levels
+around its P1dB (-13.3 and -12.3 dBm available), and holds up to that
+drive. In the sweep at tt (`make model-sweeps` at 7852a68) the low window
+edge falls between -5.3 and -5.2 dBm and the high edge between +1.8 and
++1.9 dBm.
 
 ## 5. Test logic flow
 
