@@ -658,19 +658,105 @@ the transistors' at the four corners.
 The first version of the detector fault drew the tap at 16 fF. The high
 window edge then moved to +6.98 dBm, past the detector post's reach of
 3 dB, and the post stopped instead of reading a failure. The planted slip
-now draws the tap at the harmonic trap capacitor's size (22 fF against
-64 fF), a slip between two instances of the same name, and the window_edges
-row fails with 2.7 to 3.6 dB at all four corners.
+draws the tap at the harmonic trap capacitor's size (22 fF against
+64 fF), a slip between two instances of the same name. It was judged on
+the transistor row window_edges, which failed with 2.7 to 3.6 dB at all
+four corners, while no row bounded a figure of the model bench. The model
+bench now prints the model's window edges, the output powers at which the
+written detector law crosses each written tap, and the model_window_edges
+row holds the farther edge within 2 dB of -5 and +2 dBm. The fault is
+judged on that row. The table below gives c_det and the edge error from
+the model bench in ``make model-params`` at f9384c7, and with the fault
+from ``signoff sim signoff/caepa60.toml model --samples 0 -j 2 --corner
+tt,slow_hot,slow_cold,fast_cold`` on a copy of 22307ed with the patch
+applied. The row fails at every corner with the fault.
+
+=========  ======  ===========  ======  ===========
+Corner     Clean                Fault
+---------  -------------------  -------------------
+\          c_det   Error (dB)   c_det   Error (dB)
+=========  ======  ===========  ======  ===========
+tt         0.7126  0.24         0.4834  3.09
+slow_hot   0.7060  0.32         0.4708  3.60
+slow_cold  0.7158  0.11         0.4890  3.33
+fast_cold  0.7215  0.47         0.4969  2.75
+=========  ======  ===========  ======  ===========
 
 The committed parameter files under ``model/params``, which the committed
-sweeps and the datasheet's model curves use, are remade only by ``make
-model-params`` (the model bench at the four corners, about 11 CPU
-minutes). CI runs its own model bench, which fits fresh parameters at
-every corner for the model_agreement row, and remakes the sweeps from the
-committed files for its rebuilt check, but it does not compare the
-committed parameter files with the fresh ones. They were last remade at
-d8a08f1 on the circuits of the whole run of 5d4ad76, and the run of
-98e556f fitted the same parameters at all four corners.
+sweeps and the datasheet's model curves use, are remade by ``make
+model-params``. They were not compared with the parameters that CI fits,
+and the fits changed after they were made. Each file is now named in a
+rebuilt entry against the file that the model bench writes at the same
+corner in the same whole run, so CI fails when they differ. For that the
+fits must give the same file from run to run and from machine to
+machine, although ngspice's results can differ in the last bits between
+CPUs. Every fit starts from fixed points and converges to a relative
+tolerance of 1e-14, and the parameters, the neighbour networks and the
+output stage's EMF are written to four significant digits. The bench reads
+the parameter file back, so the model in Icarus and the bench's figures
+use the written values. Five digits were tried first. A refit of one run's
+data at tt and fast_cold, every value nudged by 1e-9 of itself, then moved
+the load shift's n at tt and the driver's a at fast_cold across a rounding
+boundary, because the driver compresses by only a few tenths of a dB in
+its block run and its a is weakly held. A unit test
+(``tests/test_measure_model_fit.py``) fits laws with a ripple, and the
+same data nudged by 1e-9, and asks for equal files and for each value to
+move by under a hundredth of its last written digit. It fails with the
+former tolerance of 1e-8 or with eight digits. The files of ``make
+model-params`` at f9384c7 and those of a second run of the bench at every
+corner at 22307ed are byte-identical. A whole run was not made, so the
+rebuilt entries were checked only against the run folders that ``signoff
+sim`` writes, and no second machine was tried.
+
+The block runs ended at 12 dBm of linear output, which at fast_cold is
+-10.1 dBm available against a full drive of -7.3 dBm, so the power sweep
+extrapolated the fitted laws there. The levels now go on in 1 dB steps
+until the highest reaches full drive, three more at fast_cold, and the
+transistor reference holds a last level at full drive. In ``make
+model-params`` at f9384c7 the model's output power at full drive lies
+within 0.03 dB of the transistors' at tt, slow_hot and slow_cold. At
+fast_cold it reads 9.57 dBm against 8.05 dBm, because there the output
+stage divides the carrier. The half carrier at RFOUT reads 12.3 dB under
+the carrier at full drive (under 60 dB at the other corners), and no row
+bounds it. An AM-AM law cannot follow a divided carrier, so the law is
+unchanged, and README section 4 and the datasheet give the drive over
+which the model holds. Full drive is read from ``benches/macro_drive.inc``,
+the macro bench's own setting.
+
+On the copy with the detector fault the first reference level at
+slow_hot ended with 0.052 dB still to drift against 0.05 dB, and the bench
+stopped without a figure. A reference level that still drifts by more than
+0.04 dB is now held one window of 60 cycles longer, up to six windows, and
+the script judges the drift as before. At fast_cold the full-drive level
+is held two windows longer, while the division sets in.
+
+The detector levels were held 10 ns and then 6 ns each, and their
+reading carried to its settled value from three windows. The same deck
+with every level held 20 ns showed that the 6 ns holds left the settled
+readings at slow_hot up to 0.7 % low, while at fast_cold the readings had
+settled after about 5 windows. Each level is now held until two settled
+estimates one window apart agree within 0.3 %, after at least 5 windows
+(8 for the first, which charges the DET pins from rest) and at most 20.
+At slow_cold with the fault the top level's reading wanders by about
+1.5 % peak to peak, and that level was held 16 windows. The table below gives the
+model bench's CPU minutes before (d04435a) and after (22307ed), each pair
+run side by side at one corner, ``signoff sim signoff/caepa60.toml model
+--corner CORNER --samples 0``, so that both saw the same load. The
+detector deck saves 0.12 minutes over the four corners, and the full-drive
+level costs the chain deck 1.9 minutes. The detector tap fault now reruns
+the model bench at every corner in place of the detector bench, which
+costs about 1.2 minutes a run in the whole run of 98e556f.
+
+=========  ======  ======  ========  ========  =====  =====  ======  ======
+Corner     Blocks          Detector            Chain         Total
+---------  --------------  ------------------  ------------  --------------
+\          Before  After   Before    After     Bef.   After  Before  After
+=========  ======  ======  ========  ========  =====  =====  ======  ======
+tt         1.06    1.02    0.73      0.70      0.75   1.16   2.63    2.98
+slow_hot   1.12    1.07    0.80      0.87      0.61   0.91   2.65    2.96
+slow_cold  1.11    1.14    0.87      0.89      0.74   1.05   2.83    3.21
+fast_cold  0.89    1.10    0.78      0.61      0.93   1.78   2.68    3.62
+=========  ======  ======  ========  ========  =====  =====  ======  ======
 
 The first model bench took its transistor reference from held levels
 alone, with no small-signal level, so a broken step or network in that
