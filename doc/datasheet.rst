@@ -433,6 +433,47 @@ command that made each (``make model-sweeps``): output power, gain and PAE
 from -30 to +5 dBm available input power in 0.25 dB steps at each corner,
 gain from 50 to 70 GHz at each corner, and at tt the reading and FLAG from
 -10 to +8 dBm output in 0.1 dB steps. The model's power sweep is drawn with
-the transistors' levels in section 9. Above the block runs' highest drive,
-about -5 dBm available input power at tt, the sweep extrapolates the
+the transistors' levels in section 9. The block runs that the parameters
+are fitted to reach at least full drive (-7.3 dBm available input power)
+at every corner, and above their highest drive the sweep extrapolates the
 fitted laws.
+
+The model holds over the drive range below. The figures come from the
+model bench in ``make model-params`` at commit f9384c7, which made the
+committed parameter files, and compare the model's output power at full
+drive with that of the RF chain on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Corner
+     - Model holds up to
+     - Model at full drive
+     - Transistors
+   * - tt
+     - full drive, within 0.03 dB
+     - 7.80 dBm
+     - 7.76 dBm
+   * - slow_hot
+     - full drive, within 0.01 dB
+     - 4.02 dBm
+     - 4.02 dBm
+   * - slow_cold
+     - full drive, within 0.03 dB
+     - 6.45 dBm
+     - 6.42 dBm
+   * - fast_cold
+     - -12.3 dBm available, the highest level compared near P1dB
+     - 9.57 dBm
+     - 8.05 dBm
+
+At fast_cold the output stage divides the carrier at full drive, with the
+half carrier at RFOUT 12.3 dB under the carrier, and its output power
+falls while the model's stays near its saturation. The model is compared
+there only at its P1dB and at full drive, so between the two it is not
+verified.
+
+The model's window edges, where its reading crosses each tap, lie within
+0.47 dB of -5 and +2 dBm at the four corners in the same run, which the
+model_window_edges row holds within 2 dB.
