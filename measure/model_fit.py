@@ -13,8 +13,9 @@ from measure.errors import MeasureError
 Z0         = 50.0
 CARRIER_HZ = 60.5e9
 
-# Tolerances far under the printed precision, so that the last bits of a
-# simulation, which differ between CPUs, never reach a written parameter.
+# Tolerances far under the written precision, so that the last bits of a
+# simulation, which differ between CPUs, move a fit far less than its last
+# written digit.
 TOLERANCE   = 1e-14
 EVALUATIONS = 20000
 DIGITS      = 4
