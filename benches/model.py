@@ -124,11 +124,59 @@ def full_drive_dbm(path):
     return round(p1db[0] + above[0], 6)
 
 
-def main():
-    root = Path.cwd()
+def detector_law(root, run_dir, header, netlist):
+    """The detector's law fitted to its settled readings, and the taps."""
+    count = DETECTOR_DBM.size
+    level_lines = "\n".join([f"let level = vector({count})"]
+                            + [f"let level[{k}] = {value:.4f}"
+                               for k, value in enumerate(DETECTOR_DBM)])
+    ngspice(deck(root / "benches/model_detector.sp", run_dir, "model_detector.sp",
+                 "\n".join(f".include {path}"
+                           for path in (header, netlist, root / "benches/fixture.inc")),
+                 FIRST=f"{DETECTOR_DBM[0]:.4f}", LEVELS=level_lines, COUNT=count,
+                 TAU=f"{DETECTOR_TAU:.6g}", AGREE=f"{DETECTOR_AGREE:.6g}",
+                 FIRST_WINDOWS=DETECTOR_WINDOWS[0], LEAST_WINDOWS=DETECTOR_WINDOWS[1],
+                 MOST_WINDOWS=DETECTOR_WINDOWS[2]), run_dir)
+    detector = waveform.read_wrdata(run_dir / "model_detector.txt",
+                                    ("out_sin", "out_cos", "det_first", "det_prev", "det_last",
+                                     "tap_low", "tap_high", "spacing", "t_end", "windows",
+                                     "settled"))
+    for name in ("out_sin", "out_cos", "det_first", "det_prev", "det_last"):
+        if (np.abs(detector[name]) >= SENTINEL).any():
+            raise BenchError(f"a meas of {name} failed in the deck")
+    unsettled = DETECTOR_DBM[detector["settled"] < 0.5]
+    if unsettled.size:
+        raise BenchError(f"the detector levels at {', '.join(f'{v:+.0f}' for v in unsettled)} dBm "
+                         f"did not settle within {DETECTOR_WINDOWS[2]} windows")
+    check_times(detector["t_end"], detector["windows"] * detector["spacing"],
+                detector["windows"], DETECTOR_STEP, "detector sweep")
+    pout_detector = waveform.power_dbm(amplitude(detector["out_sin"], detector["out_cos"]))
+    reading = np.array([compression.settled_value(first, prev, last, spacing, DETECTOR_TAU)
+                        for first, prev, last, spacing in zip(
+                            detector["det_first"], detector["det_prev"], detector["det_last"],
+                            detector["spacing"])])
+    law = model_fit.fit_detector(pout_detector, reading)
+    fitted = model_fit.detector_reading(np.sqrt(0.1 * 10 ** (pout_detector / 10)),
+                                        law.r0, law.c, law.nvt)
+    for power, value, expected, held in zip(pout_detector, reading, fitted, detector["windows"]):
+        print(f"# detector at {power:+.2f} dBm: {1e3 * value:.2f} mV settled, "
+              f"law {1e3 * expected:.2f} mV, held {held:.0f} windows")
+    return law, {"r0_det": law.r0, "c_det": law.c, "nvt_det": law.nvt,
+                 "tap_low": float(detector["tap_low"][0]),
+                 "tap_high": float(detector["tap_high"][0])}
+
+
+
+def detector_edges(params):
+    """The model's window edges where its detector law meets each tap."""
+    edges = [model_fit.detector_edge_dbm(params[tap], params["r0_det"], params["c_det"],
+                                         params["nvt_det"]) for tap in ("tap_low", "tap_high")]
+    return edges, window.edge_error(*edges)
+
+
+def prepare():
+    """Run folder, header and netlist of this run, with ngspice's .spiceinit."""
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vcc = float(os.environ["SIGNOFF_VDD"])
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -138,6 +186,44 @@ def main():
             ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (run_dir / ".spiceinit").write_text("\n".join(
         ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + osdi) + "\n")
+    return run_dir, header, netlist
+
+
+def print_cpu():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    for name, minutes in DECK_MINUTES.items():
+        print(f"# {name}: {minutes:.3f} CPU minutes")
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.3f}")
+
+
+def detector_only():
+    """The detector law alone and the model's window edges from it.
+
+    The edges come from the law's values as the parameter file rounds them,
+    so they equal those of the model that the whole model bench writes.
+    """
+    root = Path.cwd()
+    run_dir, header, netlist = prepare()
+    law, params = detector_law(root, run_dir, header, netlist)
+    model_fit.write_params(run_dir / "detector_params.svh", params,
+                           "// detector law of benches/model.py --detector, do not edit")
+    params = model_fit.read_params(run_dir / "detector_params.svh")
+    edges, edge_error = detector_edges(params)
+
+    for name, value in params.items():
+        print(f"{name} = {value:.{model_fit.DIGITS}g}")
+    print(f"detector_fit_db = {law.worst_db:.4f}")
+    print(f"edge_low_dbm = {edges[0]:.4f}")
+    print(f"edge_high_dbm = {edges[1]:.4f}")
+    print(f"edge_error_db = {edge_error:.4f}")
+    print_cpu()
+
+
+def main():
+    root = Path.cwd()
+    corner = os.environ["SIGNOFF_CORNER"]
+    vcc = float(os.environ["SIGNOFF_VDD"])
+    run_dir, header, netlist = prepare()
 
     split = run_dir / "model_split.spice"
     split.write_text(model_fit.split_chain((root / "cells/amplifier.spice").read_text(),
@@ -263,44 +349,9 @@ def main():
     # ------------------------------------------------------------------------
     # Detector law and taps
     # ------------------------------------------------------------------------
-    count = DETECTOR_DBM.size
-    level_lines = "\n".join([f"let level = vector({count})"]
-                            + [f"let level[{k}] = {value:.4f}"
-                               for k, value in enumerate(DETECTOR_DBM)])
-    ngspice(deck(root / "benches/model_detector.sp", run_dir, "model_detector.sp",
-                 "\n".join(f".include {path}"
-                           for path in (header, netlist, root / "benches/fixture.inc")),
-                 FIRST=f"{DETECTOR_DBM[0]:.4f}", LEVELS=level_lines, COUNT=count,
-                 TAU=f"{DETECTOR_TAU:.6g}", AGREE=f"{DETECTOR_AGREE:.6g}",
-                 FIRST_WINDOWS=DETECTOR_WINDOWS[0], LEAST_WINDOWS=DETECTOR_WINDOWS[1],
-                 MOST_WINDOWS=DETECTOR_WINDOWS[2]), run_dir)
-    detector = waveform.read_wrdata(run_dir / "model_detector.txt",
-                                    ("out_sin", "out_cos", "det_first", "det_prev", "det_last",
-                                     "tap_low", "tap_high", "spacing", "t_end", "windows",
-                                     "settled"))
-    for name in ("out_sin", "out_cos", "det_first", "det_prev", "det_last"):
-        if (np.abs(detector[name]) >= SENTINEL).any():
-            raise BenchError(f"a meas of {name} failed in the deck")
-    unsettled = DETECTOR_DBM[detector["settled"] < 0.5]
-    if unsettled.size:
-        raise BenchError(f"the detector levels at {', '.join(f'{v:+.0f}' for v in unsettled)} dBm "
-                         f"did not settle within {DETECTOR_WINDOWS[2]} windows")
-    check_times(detector["t_end"], detector["windows"] * detector["spacing"],
-                detector["windows"], DETECTOR_STEP, "detector sweep")
-    pout_detector = waveform.power_dbm(amplitude(detector["out_sin"], detector["out_cos"]))
-    reading = np.array([compression.settled_value(first, prev, last, spacing, DETECTOR_TAU)
-                        for first, prev, last, spacing in zip(
-                            detector["det_first"], detector["det_prev"], detector["det_last"],
-                            detector["spacing"])])
-    law = model_fit.fit_detector(pout_detector, reading)
-    fitted = model_fit.detector_reading(np.sqrt(0.1 * 10 ** (pout_detector / 10)),
-                                        law.r0, law.c, law.nvt)
-    for power, value, expected, held in zip(pout_detector, reading, fitted, detector["windows"]):
-        print(f"# detector at {power:+.2f} dBm: {1e3 * value:.2f} mV settled, "
-              f"law {1e3 * expected:.2f} mV, held {held:.0f} windows")
-    params.update({"r0_det": law.r0, "c_det": law.c, "nvt_det": law.nvt,
-                   "tap_low": float(detector["tap_low"][0]),
-                   "tap_high": float(detector["tap_high"][0]), "vcc": vcc})
+    law, detector_params = detector_law(root, run_dir, header, netlist)
+    params.update(detector_params)
+    params["vcc"] = vcc
 
     # ------------------------------------------------------------------------
     # Model in Icarus
@@ -311,9 +362,6 @@ def main():
                            f"// generated by benches/model.py in {command} (make model-params), "
                            "do not edit")
     params = model_fit.read_params(run_dir / "caepa60_params.svh")
-    edges = [model_fit.detector_edge_dbm(params[tap], params["r0_det"], params["c_det"],
-                                         params["nvt_det"]) for tap in ("tap_low", "tap_high")]
-    edge_error = window.edge_error(*edges)
     run(["iverilog", "-g2012", "-Wall", "-I", str(run_dir), "-s", "caepa60_model_tb",
          "-o", str(run_dir / "model.vvp")] + [str(root / name) for name in MODEL_SOURCES],
         run_dir / "iverilog.log", run_dir)
@@ -426,18 +474,17 @@ def main():
     print(f"p1db_model_dbm = {model_point.pout_dbm:.4f}")
     print(f"p1db_dbm = {reference.pout_dbm:.4f}")
     print(f"p1db_error_db = {abs(model_point.pout_dbm - reference.pout_dbm):.4f}")
-    print(f"edge_low_dbm = {edges[0]:.4f}")
-    print(f"edge_high_dbm = {edges[1]:.4f}")
-    print(f"edge_error_db = {edge_error:.4f}")
     print(f"pout_full_model_dbm = {pout_full_model:.4f}")
     print(f"pout_full_dbm = {pout_full:.4f}")
     print(f"pout_full_error_db = {pout_full_model - pout_full:.4f}")
     print(f"half_full_dbc = {half_dbc:.2f}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    for name, minutes in DECK_MINUTES.items():
-        print(f"# {name}: {minutes:.3f} CPU minutes")
-    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.3f}")
+    print_cpu()
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--detector"]:
+        detector_only()
+    elif sys.argv[1:]:
+        raise SystemExit(f"usage: {sys.argv[0]} [--detector]")
+    else:
+        main()

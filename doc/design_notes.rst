@@ -703,10 +703,17 @@ draws the tap at the harmonic trap capacitor's size (22 fF against
 64 fF), a slip between two instances of the same name. It was judged on
 the transistor row window_edges, which failed with 2.7 to 3.6 dB at all
 four corners, while no row bounded a figure of the model bench. The model
-bench now prints the model's window edges, the output powers at which the
+bench printed the model's window edges, the output powers at which the
 written detector law crosses each written tap, and the model_window_edges
 row holds the farther edge within 2 dB of -5 and +2 dBm. The fault is
-judged on that row. The table below gives c_det and the edge error from
+judged on that row. Since a fault reruns its row's bench at every corner,
+that would have cost four model benches, about 13 CPU minutes, so the
+edges now come from a bench of their own, model_detector (``benches/model.py
+--detector``), which runs only the detector deck and its fit, 0.6 to 0.7
+CPU minutes a corner, and writes the law's values rounded as the model's
+parameter file rounds them. At tt it read the same edges as the model
+bench (-5.24 and +1.83 dBm), and on a copy with the patch applied it read
+3.60 dB at slow_hot. The table below gives c_det and the edge error from
 the model bench in ``make model-params`` at f9384c7, and with the fault
 from ``signoff sim signoff/caepa60.toml model --samples 0 -j 2 --corner
 tt,slow_hot,slow_cold,fast_cold`` on a copy of 22307ed with the patch
@@ -784,9 +791,9 @@ model bench's CPU minutes before (d04435a) and after (22307ed), each pair
 run side by side at one corner, ``signoff sim signoff/caepa60.toml model
 --corner CORNER --samples 0``, so that both saw the same load. The
 detector deck saves 0.12 minutes over the four corners, and the full-drive
-level costs the chain deck 1.9 minutes. The detector tap fault now reruns
-the model bench at every corner in place of the detector bench, which
-costs about 1.2 minutes a run in the whole run of 98e556f.
+level costs the chain deck 1.9 minutes. The detector tap fault reruns the
+model_detector bench at every corner in place of the detector bench,
+about the same time.
 
 =========  ======  ======  ========  ========  =====  =====  ======  ======
 Corner     Blocks          Detector            Chain         Total

@@ -215,10 +215,14 @@ figures use the written values. It then runs the model and the RF chain on
 transistors at 1 dB levels around the model's P1dB, each held 3 ns or
 longer while its output still drifts, and at full drive. It prints the
 difference of the two P1dB values referred to the AC gain
-(model_agreement, at most 0.5 dB), and, from the written detector law and
-taps, the output power at which the model's reading crosses each tap and
-the farther of the two edges from -5 and +2 dBm (model_window_edges, at
-most 2 dB, the bound of the transistor row window_edges).
+(model_agreement, at most 0.5 dB). A second command bench,
+model_detector (`benches/model.py --detector`), runs the same detector
+deck and fit alone and prints, from the detector law and taps as the
+parameter file writes them, the output power at which the model's reading
+crosses each tap and the farther of the two edges from -5 and +2 dBm
+(model_window_edges, at most 2 dB, the bound of the transistor row
+window_edges). The detector tap fault is judged on that row, so it reruns
+the detector alone at each corner.
 
 | Part | Equation |
 |---|---|
