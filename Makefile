@@ -9,7 +9,7 @@ include rtl/rtl.mk
 include model/model.mk
 include flow/flow.mk
 
-.PHONY: all environment test pytest signoff pending sim quick plots bench flow layout layout-pictures crossings crossings-% detector-table model-params model-sweeps model-sweeps-rebuilt clean
+.PHONY: all environment test pytest signoff pending sim quick plots bench flow layout layout-pictures crossings crossings-% detector-table build/detector_table.csv model-params model-params-built model-sweeps model-sweeps-rebuilt clean
 
 all: rtl-cosim
 
@@ -25,7 +25,7 @@ test: environment pytest
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: environment rtl-cosim layout model-sweeps-rebuilt
+signoff: environment rtl-cosim layout build/detector_table.csv model-params-built model-sweeps-rebuilt
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -117,6 +117,10 @@ crossings-%:
 # the committed typical table, remade after a change to the detector path
 detector-table: rtl-cosim
 	$(PYTHON) benches/detector_table.py benches/detector_table.csv
+
+# the table that signoff's rebuilt check compares with the committed one
+build/detector_table.csv: rtl-cosim layout
+	$(PYTHON) benches/detector_table.py $@
 
 clean:
 	rm -rf build

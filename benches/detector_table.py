@@ -13,14 +13,16 @@ from measure import detector
 from measure.errors import MeasureError
 
 TABLE    = sys.argv[1] if len(sys.argv) > 1 else "benches/detector_table.csv"
-SIMULATE = ["signoff", "sim", "signoff/caepa60.toml", "detector", "--corner", "tt", "--samples", "0"]
-RUNS     = "build/signoff/*/spec/detector/tt/detector_table.csv"
+SIMULATE = ["signoff", "sim", "signoff/caepa60.toml", "detector", "--corner", "tt", "--samples", "0",
+            "--at", "vdd_aux=1.2"]
+RUNS     = "build/signoff/*/spec/detector/tt_vdd_aux_1.2/detector_table.csv"
 
 # detector_post.py writes the table of its own run before it reads the
 # committed one, so a stale table is remade even when the post fails on it.
-# The copy must come from this run. In a whole sign-off run the rebuilt
-# check compares the table of that run's own detector bench at tt with the
-# committed one.
+# The copy must come from this run. The bench runs at tt with VDD at its
+# own 1.2 V alone, which keeps the supply row's two other runs out. make
+# test writes the table under build/ first, and signoff compares that copy
+# byte for byte with the committed table.
 start = time.time()
 result = subprocess.run(SIMULATE)
 fresh = [path for path in Path().glob(RUNS) if path.stat().st_mtime >= start]

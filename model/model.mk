@@ -5,7 +5,7 @@
 MODEL_BUILD    := build/model
 MODEL_SOURCES  := model/caepa60_model.sv model/caepa60_model_tb.sv rtl/caepa60_test.sv
 MODEL_CORNERS  := tt slow_hot slow_cold fast_cold
-MODEL_RUNS     := build/signoff/caepa60.sim.model/spec/model
+MODEL_RUNS     := build/signoff/caepa60.sim.model_params/spec/model_params
 MODEL_COMMA    := ,
 MODEL_EMPTY    :=
 MODEL_SPACE    := $(MODEL_EMPTY) $(MODEL_EMPTY)
@@ -21,13 +21,20 @@ MODEL_SWEEPS := $(foreach corner,$(MODEL_CORNERS),doc/model/pout_$(corner).csv \
 # ----------------------------------------------------------------------------
 # Parameter files
 # ----------------------------------------------------------------------------
-# The model bench writes caepa60_params.svh in its run folder at each
-# corner; the copies under model/params/ are committed. The bench simulates
-# the extracted cells, so build/layout must exist (make layout).
+# The model_params bench writes caepa60_params.svh in its run folder at each
+# corner (make model-params-built, which make test runs ahead of sign-off),
+# and the copies under model/params/ are committed (make model-params). The
+# bench simulates the extracted cells, so it needs the layout.
 
-model-params:
-	$(SIGNOFF) sim signoff/caepa60.toml model --samples 0 -j 2 \
+model-params-built: layout
+	$(SIGNOFF) sim signoff/caepa60.toml model_params --samples 0 \
 	    --corner $(subst $(MODEL_SPACE),$(MODEL_COMMA),$(MODEL_CORNERS))
+	@for corner in $(MODEL_CORNERS); do \
+	    test -f $(MODEL_RUNS)/$$corner/caepa60_params.svh \
+	        || { echo "error: no parameter file for $$corner under $(MODEL_RUNS)"; exit 1; }; \
+	done
+
+model-params: model-params-built
 	@for corner in $(MODEL_CORNERS); do \
 	    mkdir -p model/params/$$corner; \
 	    cp $(MODEL_RUNS)/$$corner/caepa60_params.svh model/params/$$corner/ || exit 1; \
