@@ -734,8 +734,17 @@ The committed parameter files under ``model/params``, which the committed
 sweeps and the datasheet's model curves use, are remade by ``make
 model-params``. They were not compared with the parameters that CI fits,
 and the fits changed after they were made. Each file is now named in a
-rebuilt entry against the file that the model bench writes at the same
-corner in the same whole run, so CI fails when they differ. For that the
+rebuilt entry, so CI fails when they differ. A first version compared it
+with the file that the model bench writes in the sign-off run itself, but
+signoff's rebuilt check runs before the benches, and the whole run of
+36c0dc5 stopped on a missing file (the detector table, moved the same way,
+showed it first). The block runs and fits are now a bench of their own,
+model_params (``benches/model.py --params``), which ``make test`` runs at
+the four corners ahead of sign-off (``make model-params-built``), and the
+model bench checks the committed parameters of its corner against the
+transistors. That costs no more CPU than before, since the model bench no
+longer fits: 8.5 CPU minutes for the four fits and about 1.3 a corner for
+the check. For that the
 fits must give the same file from run to run and from machine to
 machine, although ngspice's results can differ in the last bits between
 CPUs. Every fit starts from fixed points and converges to a relative
@@ -752,9 +761,8 @@ same data nudged by 1e-9, and asks for equal files and for each value to
 move by under a hundredth of its last written digit. It fails with the
 former tolerance of 1e-8 or with eight digits. The files of ``make
 model-params`` at f9384c7 and those of a second run of the bench at every
-corner at 22307ed are byte-identical. A whole run was not made, so the
-rebuilt entries were checked only against the run folders that ``signoff
-sim`` writes, and no second machine was tried.
+corner at 22307ed are byte-identical, and ``make model-params`` at a968da6
+wrote the same values. No second machine was tried.
 
 The block runs ended at 12 dBm of linear output, which at fast_cold is
 -10.1 dBm available against a full drive of -7.3 dBm, so the power sweep
@@ -1000,8 +1008,12 @@ which a shorter walk also saves.
 
 Before sign-off, ``make test`` ran the detector bench at tt three times
 (with VDD at 1.08 and 1.32 V too) to write the table that the rebuilt check
-compares. The check now reads the table that the sign-off run's own
-detector bench writes at tt.
+compares. Pointing the check at the table of the sign-off run's own
+detector bench failed in the whole run of 36c0dc5, as section 20 had
+recorded once before: signoff compares before its benches run. The table
+is now made from one run at tt with VDD at its own 1.2 V
+(``signoff sim ... --at vdd_aux=1.2``), which leaves out the supply row's
+two other runs.
 
 The bias generator drawn in fewer, taller fingers. Extraction gives one
 device for each drawn finger, so the bias generator is simulated as 34 MOS

@@ -203,24 +203,28 @@ rest stands in `signoff/pending`.
 
 The real-number model `model/caepa60_model.sv` describes the macro by the
 equations below, with amplitudes in peak volts at 60.5 GHz or at the given
-frequency. The model bench fits its parameters at each corner from block
-runs of the same netlist that the other benches simulate: the driver and the
-output stage apart, each between networks that match its neighbour's
-impedance at 60.5, 121 and 181.5 GHz and driven in 1 dB levels up to at
-least the macro's full drive (-7.3 dBm available), and the detector with
-the threshold string and the comparator alone, each of its levels held
-until the reading settles. It writes the parameters to four significant
-digits and reads them back, so the model in Icarus and the bench's own
-figures use the written values. It then runs the model and the RF chain on
-transistors at 1 dB levels around the model's P1dB, each held 3 ns or
-longer while its output still drifts, and at full drive. It prints the
-difference of the two P1dB values referred to the AC gain
-(model_agreement, at most 0.5 dB). A second command bench,
-model_detector (`benches/model.py --detector`), runs the same detector
-deck and fit alone and prints, from the detector law and taps as the
-parameter file writes them, the output power at which the model's reading
-crosses each tap and the farther of the two edges from -5 and +2 dBm
-(model_window_edges, at most 2 dB, the bound of the transistor row
+frequency. Its parameters are fitted at each corner by the model_params
+bench (`benches/model.py --params`) from block runs of the same netlist
+that the other benches simulate: the driver and the output stage apart,
+each between networks that match its neighbour's impedance at 60.5, 121
+and 181.5 GHz and driven in 1 dB levels up to at least the macro's full
+drive (-7.3 dBm available), and the detector with the threshold string and
+the comparator alone, each of its levels held until the reading settles.
+It writes the parameters to four significant digits. `make test` runs it
+at the four corners ahead of sign-off (`make model-params-built`), and the
+rebuilt check of the sign-off run holds each committed parameter file
+under `model/params` equal to the one that it wrote.
+
+The model bench (`benches/model.py`) then runs the model in Icarus with the
+committed parameters of its corner and the RF chain on transistors at 1 dB
+levels around the model's P1dB, each held 3 ns or longer while its output
+still drifts, and at full drive. It prints the difference of the two P1dB
+values referred to the AC gain (model_agreement, at most 0.5 dB). A third
+command bench, model_detector (`benches/model.py --detector`), runs the
+detector deck and fit alone and prints, from the detector law and taps as
+the parameter file writes them, the output power at which the model's
+reading crosses each tap and the farther of the two edges from -5 and
++2 dBm (model_window_edges, at most 2 dB, the bound of the transistor row
 window_edges). The detector tap fault is judged on that row, so it reruns
 the detector alone at each corner.
 
@@ -234,25 +238,26 @@ the detector alone at each corner.
 | Window | the comparator sets CMP from the reading against tap_low or tap_high, and `rtl/caepa60_test.sv` gives FLAG |
 
 The driver's input is the EMF of the 50 ohm source, and PAE counts the VCC
-supply of both stages. `make model-params` (after `make layout`) runs the
-model bench at the four corners and copies its parameter files to
-`model/params/`. The rebuilt check of a whole run compares each committed
-file with the one that the model bench writes at the same corner in that
-run, so after a change to a cell or to the bench the files must be remade
-with `make model-params` and committed. The fits converge to a relative
-tolerance of 1e-14, far under the written precision, so that the last bits
-of a simulation do not reach the files. Two runs of the bench at each
-corner (`make model-params` at f9384c7 and a second run at 22307ed) wrote
-byte-identical files. `make model-sweeps` writes `doc/model/` from them:
+supply of both stages. `make model-params` runs the model_params bench at
+the four corners and copies its parameter files to `model/params/`, so
+after a change to a cell or to the block runs the files must be remade
+with it and committed. The fits converge to a relative tolerance of 1e-14,
+far under the written precision, so that the last bits of a simulation do
+not reach the files. Two runs at each corner (`make model-params` at
+f9384c7 and a second run at 22307ed) wrote byte-identical files, and the
+split into model_params and model (`make model-params` at a968da6) wrote
+the same values again with the new command in the first line. `make model-sweeps` writes `doc/model/` from them:
 output power, gain and PAE from -30 to +5 dBm in 0.25 dB steps, gain from
 50 to 70 GHz, and at tt the reading and FLAG from -10 to +8 dBm in 0.1 dB
 steps. Above the block runs' highest drive (-5.4 dBm available
 at tt, -0.5 at slow_hot, -4.7 at slow_cold and -7.1 at fast_cold) the power
 sweep extrapolates the fitted laws.
 
-The tables below give the model bench's figures in `make model-params` at
-f9384c7 (`signoff sim signoff/caepa60.toml model --samples 0 -j 2 --corner
-tt,slow_hot,slow_cold,fast_cold`), which made the committed parameter files.
+The tables below give the figures of the model bench, which then also
+fitted the parameters and printed the window edges, in `make model-params`
+at f9384c7 (`signoff sim signoff/caepa60.toml model --samples 0 -j 2
+--corner tt,slow_hot,slow_cold,fast_cold`), which made the committed
+parameter values.
 
 | Corner | Model P1dB (dBm) | Transistors (dBm) | Difference (dB) | Model window edges (dBm) | Edge error (dB) | CPU (min) |
 |---|---|---|---|---|---|---|
