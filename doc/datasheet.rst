@@ -434,12 +434,13 @@ output power at which each corner's tap voltages cross its reading.
 
 The real-number model ``model/caepa60_model.sv`` runs in Icarus Verilog and
 describes the macro by the equations below, with amplitudes in peak volts.
-Its parameters come from the model bench at each corner, which simulates
-the driver and the output stage apart between networks that match their
+Its parameters come from block runs at each corner, which simulate the
+driver and the output stage apart between networks that match their
 neighbours' impedances, and the detector alone, on the same netlists as the
-other testbenches. The bench then compares the model's output P1dB with
-that of the RF chain on transistors, both referred to the AC gain, which
-is the model_agreement row of section 5.
+other testbenches. Every sign-off run remakes them and holds the committed
+parameter files equal to them. The model bench compares the model's output
+P1dB with that of the RF chain on transistors, both referred to the AC
+gain, which is the model_agreement row of section 5.
 
 .. list-table::
    :header-rows: 1
