@@ -119,8 +119,10 @@ sg13g2_stdcell cells on VDD.
 4. Operating conditions
 =======================
 
-Every limit in section 5 holds over the conditions below. VCC and VDD may
-come up in any order and with IREF before or after them.
+Every limit in section 5 holds over the conditions below except
+rf_off_current, which holds at the four corners and fails at 105 C. VCC
+and VDD may come up in any order, each ramping from zero over 10 us, and
+with IREF before or after them. A ramp of 10 ns fails startup_gate_stress.
 
 .. list-table::
    :header-rows: 1

@@ -398,3 +398,10 @@ The table lists every case with its fix and its covering run.
        the results tables comes from signoff's report.
      - README, datasheet, ``doc/crossings.txt``, tests of
        ``doc/results.py`` and ``benches/crossings_record.py``
+   * - DR37
+     - rf_off_current fails at 105 C with typical transistors, and a 10 ns
+       supply ramp fails startup_gate_stress, while the documents claimed
+       every limit everywhere.
+     - minor
+     - README and datasheet name both exceptions and the 10 us ramp.
+     - startup, ``signoff/pending``

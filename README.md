@@ -37,7 +37,8 @@ IREF --> bias generator -----+--ballast---GND----+       detector, twin --> DET_
 ## 2. Pins
 
 The macro has the pins below. Every limit holds over 1.08 to 1.32 V on each
-supply and -40 to 105 C.
+supply and -40 to 105 C except rf_off_current, which holds at the four
+corners and fails at 105 C.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
