@@ -25,7 +25,8 @@ caepa60 whole macro with the test logic acting
 * 8.75 ns before its own first high-tap sample.
 *
 * Each step's output power is read over the 100 cycles before the next step
-* starts, or before the top step's high-tap samples end. The supply power at
+* starts, or before the top step's high-tap samples end, and the half
+* carrier over the same 50 of its own cycles. The supply power at
 * the top step is averaged over two windows of 2 ns, 121 carrier cycles and
 * two TCLK cycles each, that end at the same time, between SEL's rise and
 * fall, where the test logic only counts, because an output's load would
@@ -80,9 +81,11 @@ rclk  clks tclk 50
 ven   ens 0 pwl(0 0 0.6n 0 0.7n {vdd_aux})
 ren   ens test_en 50
 
-* quadrature mixers for the output fundamental
+* quadrature mixers for the output fundamental and the half carrier
 bsin  msin 0 v = v(rfout)*sin(2*pi*60.5e9*time)
 bcos  mcos 0 v = v(rfout)*cos(2*pi*60.5e9*time)
+bhsin mhsin 0 v = v(rfout)*sin(pi*60.5e9*time)
+bhcos mhcos 0 v = v(rfout)*cos(pi*60.5e9*time)
 
 .control
 set wr_singlescale
@@ -108,7 +111,7 @@ set wr_vecnames
 set xtrtol=15
 option method=trap reltol=3e-4
 
-save v(msin) v(mcos) v(flag0) v(flag1) v(amp) v(vdd) v(sel) v(cmp) v(gain_used)
+save v(msin) v(mcos) v(mhsin) v(mhcos) v(flag0) v(flag1) v(amp) v(vdd) v(sel) v(cmp) v(gain_used)
 save v(xsup.vccs) v(xsup.vdds) v.xsup.vcc#branch v.xsup.vdd#branch
 tran 0.5p 38.1n 0 0.9p
 let mpwr = -(v(xsup.vccs)*v.xsup.vcc#branch + v(xsup.vdds)*v.xsup.vdd#branch)
@@ -133,6 +136,8 @@ let ends[1] = 21.4n
 let ends[2] = 32.4n
 let sin_out = vector(3)
 let cos_out = vector(3)
+let sin_half = vector(3)
+let cos_half = vector(3)
 let flag1_v = vector(3)
 let flag0_v = vector(3)
 let avail = vector(3)
@@ -151,6 +156,8 @@ while k lt 3
   let from_sel = phases[k] + 2.75n
   let m_s = 1e30
   let m_c = 1e30
+  let m_hs = 1e30
+  let m_hc = 1e30
   let m_f1 = 1e30
   let m_f0 = 1e30
   let m_a = 1e30
@@ -160,6 +167,8 @@ while k lt 3
   let m_cmp = 1e30
   meas tran m_s avg v(msin) from=$&t1 to=$&t2
   meas tran m_c avg v(mcos) from=$&t1 to=$&t2
+  meas tran m_hs avg v(mhsin) from=$&t1 to=$&t2
+  meas tran m_hc avg v(mhcos) from=$&t1 to=$&t2
   meas tran m_f1 find v(flag1) at=$&flag_at
   meas tran m_f0 find v(flag0) at=$&flag_at
   meas tran m_a find v(amp) at=$&t2
@@ -182,6 +191,8 @@ while k lt 3
 
   let sin_out[k] = m_s
   let cos_out[k] = m_c
+  let sin_half[k] = m_hs
+  let cos_half[k] = m_hc
   let flag1_v[k] = m_f1
   let flag0_v[k] = m_f0
   let avail[k] = m_a
@@ -192,6 +203,6 @@ end
 let logic_vdd = vector(3)*0 + m_vdd
 let gain_used = vector(3)*0 + m_gain
 setscale reads
-wrdata macro.txt sin_out cos_out flag1_v flag0_v avail supply_last supply_prev settle logic_vdd gain_used
+wrdata macro.txt sin_out cos_out sin_half cos_half flag1_v flag0_v avail supply_last supply_prev settle logic_vdd gain_used
 .endc
 .end

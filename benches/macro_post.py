@@ -17,7 +17,7 @@ NO_GAIN_DB = 999             # macro_drive.inc lists no gain for the corner
 OUTPUT_NX  = 10
 REF_NX     = 1
 
-COLUMNS = ("sin_out", "cos_out", "flag1_v", "flag0_v", "avail",
+COLUMNS = ("sin_out", "cos_out", "sin_half", "cos_half", "flag1_v", "flag0_v", "avail",
            "supply_last", "supply_prev", "settle", "logic_vdd", "gain_used")
 
 run = os.environ["SIGNOFF_DIR"]
@@ -29,6 +29,7 @@ for name in COLUMNS:
         raise MeasureError(f"a meas of {name} failed in the deck")
 
 pout = waveform.power_dbm(2 * np.hypot(data["sin_out"], data["cos_out"]))
+half = waveform.power_dbm(2 * np.hypot(data["sin_half"], data["cos_half"])) - pout
 pavs = waveform.power_dbm(data["avail"] / 2)
 codes = [window.flag_code(f1, f0, vdd) for f1, f0, vdd
          in zip(data["flag1_v"], data["flag0_v"], data["logic_vdd"])]
@@ -48,11 +49,14 @@ drift = compression.remaining_drift(data["supply_prev"][2], supply, SUPPLY_WINDO
 for step, (p, code) in enumerate(zip(pout, codes), start=1):
     print(f"step{step}_pout_dbm = {p:.4f}")
     print(f"step{step}_flag = {code}")
+for step, level in enumerate(half, start=1):
+    print(f"step{step}_half_dbc = {level:.2f}")
 for step, offset in enumerate(offsets, start=1):
     print(f"step{step}_offset_db = {offset:.4f}")
 print(f"step_offset_db = {np.max(np.abs(offsets)):.4f}")
 print(f"settle_margin_ns = {1e9 * np.min(data['settle']):.4f}")
 print(f"gain_db = {pout[0] - pavs[0]:.4f}")
 print(f"window_errors = {errors}")
+print(f"half_carrier_dbc = {half[2]:.2f}")
 print(f"supply_mw = {1e3 * supply:.4f}")
 print(f"supply_drift_pct = {abs(100 * drift / supply):.4f}")
