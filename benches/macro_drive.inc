@@ -11,16 +11,16 @@
 .param step2_dbm = -1.5
 
 * least gain from 59 to 62 GHz (sparams.gain_min_db), one run of the sparams
-* bench at each corner with the core extracted, 22 fF trap (commit 7d3055c)
-.param gain_tt        = 17.09
-.param gain_slow_hot  = 12.20
-.param gain_slow_cold = 16.25
-.param gain_fast_cold = 21.70
+* bench at each corner with the core extracted, 10 ohm interstage return
+.param gain_tt        = 16.69
+.param gain_slow_hot  = 11.80
+.param gain_slow_cold = 15.79
+.param gain_fast_cold = 21.29
 
 * full drive, 3 dB above the typical input P1dB (compression.p1db_input_dbm
 * at tt), one run of the compression bench at tt with the core extracted
-* (P1dB 6.12 dBm on an AC gain of 17.44 dB, before the trap went to 22 fF)
-.param p1db_input_tt = -10.3
+* and the 10 ohm interstage return (P1dB 6.32 dBm on an AC gain of 17.03 dB)
+.param p1db_input_tt = -9.7
 .param full_dbm      = {p1db_input_tt + 3}
 
 * The deck sees no corner name, so each corner is found by its temperature

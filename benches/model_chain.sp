@@ -20,10 +20,8 @@ caepa60 model reference, output P1dB of the RF chain on transistors
 * climb, or fall if the first is already compressed 1 dB, until two of them
 * bracket the compression point. Trapezoidal steps of at most 0.5 ps.
 *
-* A last level at the macro's full drive, the full field, follows. At
-* fast_cold the output stage starts dividing the carrier about 1.2 ns after
-* that step and the output falls by about 1.5 dB, so this level is often
-* held longer. The half carrier at RFOUT is read with it.
+* A last level at the macro's full drive, the full field, follows, held and
+* judged as the levels before it. The half carrier at RFOUT is read with it.
 @SETUP@
 .options method=trap
 

@@ -8,9 +8,12 @@
 .subckt output in bl br c cf e t o m rfout vcc vbias gnd
 
 * interstage, about 40 ohm at the driver collector
+* The shunt coil's return must be damped at half the carrier, where the
+* base network resonates the devices' input capacitance. Under about 5 ohm
+* the pumped output stage divides the carrier at fast_cold and full drive.
 xcis  in bl cap_cmim w=9.95u l=9.95u                  $ 150 fF series arm, also the DC block
 xcret br  brs cap_cmim w=36u l=36u                    $ 2 pF return of the shunt coil
-xrret brs gnd gnd rppd w=57.5u l=0.5u                 $ 3.5 ohm damps the coil and return cap
+xrret brs gnd gnd rppd w=20u l=0.5u                   $ 10 ohm, twice the least that holds off division
 xrbl  vbias br gnd rppd w=2u l=0.9u                   $ 150 ohm ballast at the cold end of the shunt coil
 
 * amplifying devices, about 19 mA idle at tt

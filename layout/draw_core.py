@@ -46,7 +46,7 @@ SIZES = {
     "output": {
         "xcis":  dict(w=9.95, l=9.95),
         "xcret": dict(w=36,   l=36),
-        "xrret": dict(w=57.5, l=0.5),
+        "xrret": dict(w=20,   l=0.5),
         "xrbl":  dict(w=2,    l=0.9),
         "xq1":   dict(nx=10),
         "xq2":   dict(nx=10),
