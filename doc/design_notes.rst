@@ -769,22 +769,22 @@ The block runs ended at 12 dBm of linear output, which at fast_cold is
 extrapolated the fitted laws there. The levels now go on in 1 dB steps
 until the highest reaches full drive, three more at fast_cold, and the
 transistor reference holds a last level at full drive. In ``make
-model-params`` at f9384c7 the model's output power at full drive lies
+model-params`` at f9384c7 the model's output power at full drive lay
 within 0.03 dB of the transistors' at tt, slow_hot and slow_cold. At
-fast_cold it reads 9.57 dBm against 8.05 dBm, because there the output
-stage divides the carrier. The half carrier at RFOUT reads 12.3 dB under
+fast_cold it read 9.57 dBm against 8.05 dBm, because there the output
+stage divided the carrier. The half carrier at RFOUT read 12.3 dB under
 the carrier at full drive (under 60 dB at the other corners), and no row
-bounds it. An AM-AM law cannot follow a divided carrier, so the law is
-unchanged, and README section 4 and the datasheet give the drive over
-which the model holds. Full drive is read from ``benches/macro_drive.inc``,
-the macro bench's own setting.
+bounded it. An AM-AM law cannot follow a divided carrier, so the law was
+left unchanged, and section 29 has the division's cause and fix. Full
+drive is read from ``benches/macro_drive.inc``, the macro bench's own
+setting.
 
 On the copy with the detector fault the first reference level at
 slow_hot ended with 0.052 dB still to drift against 0.05 dB, and the bench
 stopped without a figure. A reference level that still drifts by more than
 0.04 dB is now held one window of 60 cycles longer, up to six windows, and
 the script judges the drift as before. At fast_cold the full-drive level
-is held two windows longer, while the division sets in.
+was then held two windows longer, while the division set in.
 
 The detector levels were held 10 ns and then 6 ns each, and their
 reading carried to its settled value from three windows. The same deck
@@ -1041,3 +1041,77 @@ Fewer fingers for the input NMOS alone (two devices fewer) moved the
 output reference's copy by 0.6 %, and two helper fingers in place of four
 moved the output line's pull-up by 3.75 % at slow_hot, so neither was
 taken for the few percent that it would save.
+
+The whole fresh-clone run of 352f6b2 passed every configuration in 721 s
+of wall time on eight cores that no other run shared, and summed 67.7
+CPU minutes. By the time of each run folder, the macro bench took 19.6 of
+them, the detector bench 14.9, the compression bench 13.4, the model and
+model_detector benches 3.3, the comparator bench 3.1 and the flow 2.7.
+
+29. Divided carrier at fast_cold
+================================
+
+At fast_cold and full drive the output stage divided the carrier. The
+macro bench, with the half carrier added to its readings, read it at RFOUT
+12.6 dB under the carrier at the full-drive step of the core of 886531f
+(8.12 dBm out), against 74 dB under at the two lower steps. A design run
+of the RF chain and detector alone, held 16 ns at -7.3 dBm available from
+the operating point (trapezoidal rule at 0.5 ps, half carrier over the
+last 10 ns), read 8.07 dBm out and the half carrier 12.4 dB under the
+carrier at RFOUT, 8.8 dB under at the output collector and 4.8 dB under
+the base's own carrier at the output base. The division set in within
+the first 2 ns and the VCC current rose to 56.3 mA. No row bounded it,
+because the stability rows are small-signal and the compression bench
+stops near P1dB.
+
+Cause. With the stage biased at fast_cold, the impedance into the output
+base shows a parallel resonance at 30.5 GHz with a 37 ohm peak: the
+interstage shunt coil and its 2 pF return resonate the devices' input
+capacitance at half the carrier, and the return's 3.5 ohm damped it too
+little. The pumped output devices then sustain the half carrier.
+
+Fix. The same design run with the return's resistor changed in the
+extracted netlist read the half carrier at full drive as below.
+
+==============  ===========  ==================
+Return (ohm)    Out (dBm)    Half carrier (dBc)
+==============  ===========  ==================
+3.5             8.07         -12.4
+4.35            9.03         -17.7
+5.0             9.74         -84.0
+6.7             9.73         -84.9
+10              9.71         -84.3
+13.3            9.69         -84.2
+==============  ===========  ==================
+
+At 3 dB more drive the 6.7 ohm return read -63.7 dBc and the 10 ohm one
+-83.4 dBc, and 10 ohm read -72.8 dBc at 6 dB more. The return is now 10
+ohm, twice the least that held the division off, drawn as an rppd 20 um
+wide in place of 57.5 um. The resonance at the base falls to a broad
+20 ohm peak at 29.5 GHz, while the base impedance at 60.5 GHz moves only
+from 8.25-j1.66 to 7.86-j1.66 ohm. The loss costs 0.4 dB of gain at each
+corner and 0.03 dB of P1dB at slow_hot; K rises at every corner.
+
+With the redrawn core (commit 352f6b2) the gains and the typical input
+P1dB in ``benches/macro_drive.inc`` were set again from single-corner runs
+of the sparams and compression benches, so full drive is -6.7 dBm
+available in place of -7.3. Those runs and the macro bench at the four
+corners read:
+
+=========================  =====  ========  =========  =========
+Figure                     tt     slow_hot  slow_cold  fast_cold
+=========================  =====  ========  =========  =========
+Gain, least (dB)           16.69  11.80     15.79      21.29
+K, least                   2.64   4.04      2.36       1.82
+P1dB (dBm)                 6.32   3.36      4.64       8.32
+PAE at P1dB (%)            10.27  6.55      8.99       12.73
+Half carrier, macro (dBc)  -69.6  -81.3     -74.8      -69.3
+=========================  =====  ========  =========  =========
+
+The supply power at typical full drive rose from 49.2 to 49.80 mW, 0.2 mW
+under its limit, because full drive rose by 0.6 dB with the lower gain.
+The 16 ns design run on the redrawn core read -84.3 dBc at fast_cold and
+full drive, -84.7 dBc 3 dB above it, and -84.7 dBc with ff transistors at
+-40 C and 1.08 V. At full drive at fast_cold the model's output power now
+lies 0.13 dB from the transistors' (9.67 against 9.79 dBm in the model
+bench), where it lay 1.5 dB away while the stage divided.

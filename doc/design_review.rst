@@ -405,3 +405,10 @@ The table lists every case with its fix and its covering run.
      - minor
      - README and datasheet name both exceptions and the 10 us ramp.
      - startup, ``signoff/pending``
+   * - DR38
+     - At fast_cold and full drive the output stage divided the carrier,
+       its half 12.6 dB under it at RFOUT, while only small-signal
+       stability was judged.
+     - serious
+     - Interstage return damped by 10 ohm (design note 29).
+     - macro (half_carrier)
