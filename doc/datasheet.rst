@@ -357,10 +357,6 @@ the code that the run read at each step.
    :start-after: .. part: steps
    :end-before: .. part: area
 
-These readings were made by the whole run of section 5.1 with the earlier
-test logic, which took five samples on each tap and 15 TCLK cycles a
-reading.
-
 The co-simulated test logic draws no supply current in the simulation. The
 routed logic draws about 1.5 mW at typical with TCLK at 1 GHz
 (``flow/power_typical.tcl`` on the flow of commit 0fa85fe, with the flow's
@@ -471,14 +467,14 @@ from -30 to +5 dBm available input power in 0.25 dB steps at each corner,
 gain from 50 to 70 GHz at each corner, and at tt the reading and FLAG from
 -10 to +8 dBm output in 0.1 dB steps. The model's power sweep is drawn with
 the transistors' levels in section 9. The block runs that the parameters
-are fitted to reach at least full drive (-7.3 dBm available input power)
+are fitted to reach at least full drive (-6.7 dBm available input power)
 at every corner, and above their highest drive the sweep extrapolates the
 fitted laws.
 
-The model holds over the drive range below. The figures come from the
-model bench in ``make model-params`` at commit f9384c7, which made the
-committed parameter files, and compare the model's output power at full
-drive with that of the RF chain on transistors.
+The model holds up to full drive at every corner. The figures come from
+the model bench in the run of section 5 (commit 352f6b2), and compare the
+model's output power at full drive with that of the RF chain on
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -489,27 +485,21 @@ drive with that of the RF chain on transistors.
      - Model at full drive
      - Transistors
    * - tt
-     - full drive, within 0.03 dB
-     - 7.80 dBm
-     - 7.76 dBm
+     - full drive, within 0.05 dB
+     - 7.88 dBm
+     - 7.83 dBm
    * - slow_hot
      - full drive, within 0.01 dB
-     - 4.02 dBm
-     - 4.02 dBm
+     - 4.16 dBm
+     - 4.16 dBm
    * - slow_cold
      - full drive, within 0.03 dB
-     - 6.45 dBm
-     - 6.42 dBm
+     - 6.49 dBm
+     - 6.46 dBm
    * - fast_cold
-     - -12.3 dBm available, the highest level compared near P1dB
-     - 9.57 dBm
-     - 8.05 dBm
-
-At fast_cold the output stage divides the carrier at full drive, with the
-half carrier at RFOUT 12.3 dB under the carrier, and its output power
-falls while the model's stays near its saturation. The model is compared
-there only at its P1dB and at full drive, so between the two it is not
-verified.
+     - full drive, within 0.13 dB
+     - 9.67 dBm
+     - 9.79 dBm
 
 The model's window edges, where its reading crosses each tap, lie within
 0.47 dB of -5 and +2 dBm at the four corners in the same run, which the

@@ -58,16 +58,16 @@ corners and fails at 105 C.
 
 The tables below are the output of `python3 doc/results.py` on the
 sign-off folders of one whole `make test`: `bash .ci/run` on a fresh clone
-of commit 98e556f with ../shared beside it and HOME set to an empty folder,
-made on 2026-12-21 on an eight-core machine that a few short design runs
-shared. It took 2466 s of wall time and 266 CPU minutes (user and system
-time of all its processes) and exited 0.
+of commit 352f6b2 with ../shared beside it and HOME set to an empty folder,
+made on 2026-12-22 on an eight-core machine that no other run shared. It
+took 721 s of wall time and 67.7 CPU minutes (user and system time of all
+its processes) and exited 0.
 
 The run itself is summarised below.
 
 | Run | Commit | Wall time | CPU time | Verdicts |
 |---|---|---|---|---|
-| `bash .ci/run` on a fresh clone, eight cores | 98e556f | 2466 s (41 min) | 266 min | bias, driver, output, caepa60 PASS |
+| `bash .ci/run` on a fresh clone, eight cores | 352f6b2 | 721 s (12 min) | 67.7 min | bias, driver, output, caepa60 PASS |
 
 In the configuration caepa60 the driver, output stage and bias generator
 are simulated from their extracted layouts, and the detector, threshold
@@ -78,88 +78,89 @@ a corner (mismatch samples, or a supply set by the row), the cell is the
 worst of them. A dash marks a corner where the row is not set.
 
 That run ended in SIGNOFF PASS for every configuration, with every row met
-at every corner. The stretch row gain_temperature_spread (4.10 dB against
+at every corner. The stretch row gain_temperature_spread (4.04 dB against
 4) is missed and gates nothing. Its three planted faults (the driver's
 bias sense line, the detector tap drawn at the trap capacitor's size and
-the tally that decides on two of five samples) were caught, the rebuilt
-detector table and model sweeps matched, and the layout fault of the
-output configuration was caught by LVS. The open items of
-`signoff/pending` are the CPU time and the wall time of the run, which
-signoff does not check, the five findings of the design review of the
-built macro that are still open (DR27 to DR30 and DR35), and the RF-off
-current at the crossed corner ff_hot_low (design notes, section 19). Two
-known limits are written down in the design
-notes: the macro bench can stop on a time step too small after a breakpoint
-while the output reference sits in quasi-saturation (section 23, "Stops on
-a time step too small"), and CI does not remake the committed model
-parameters (section 25, "Real-number model").
+the tally that counts one high sample of three as a reading above the
+high tap) were caught, the rebuilt
+detector table, model parameter files and model sweeps matched, and the
+layout fault of the output configuration was caught by LVS. The open
+items of `signoff/pending` are the five findings of the design review of
+the built macro that are still open (DR27 to DR30 and DR35), and the
+RF-off current at 105 C (design notes, section 19). The macro bench can
+stop on a time step too small after a breakpoint while the output
+reference sits in quasi-saturation, a known limit written down in the
+design notes (section 23, "Stops on a time step too small").
 
 Configuration `bias`, verdict PASS:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Mark |
 |---|---|---|---|---|---|---|
 | startup_ratio: RF stage current for one emitter over its reference current after a 10 us supply ramp, farthest from 1 | 0.5 to 2 | 1.12 x | 1.07 x | 1.1 x | 1.22 x | met |
+| reference_current: each one-emitter reference's current after a 10 us supply ramp over its share of IREF (x6 and x9 of 100 uA), farthest from 1 | 0.8 to 1.25 | 0.958 x | 0.895 x | 0.888 x | 1.03 x | met |
 
 Configuration `caepa60`, verdict PASS:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Mark |
 |---|---|---|---|---|---|---|
-| startup_gate_stress: largest sg13_lv gate-source or gate-drain voltage of any device in the netlist, during either power-up order | <= 1.32 V | 1.2 | 1.08 | 1.08 | 1.32 | met |
+| startup_gate_stress: largest sg13_lv gate-source or gate-drain voltage of any device in the netlist, during either power-up order, supplies ramped over 10 us | <= 1.32 V | 1.2 | 1.08 | 1.08 | 1.32 | met |
 | rf_off_current: both RF stages with IREF at zero and the supplies up | <= 10 uA | 1.5 | 7.15 | 0.714 | 0.764 | met |
-| compression_settled_pout: output power still to drift at the P1dB level, extrapolated over the thermal time constant | <= 0.05 dB | 0.0094 | 0.0126 | 0.00313 | 0.0063 | met |
-| compression_settled_icc: VCC current still to drift at the P1dB level, extrapolated over the thermal time constant | <= 0.5 % | 0.106 | 0.0278 | 0.0829 | 0.0464 | met |
-| compression_small_signal: transient gain at a level at least 20 dB under the input P1dB, less the AC gain of the same deck at 60.5 GHz | -0.3 to 0.3 dB | -0.037 | -0.0248 | -0.0505 | -0.0424 | met |
-| compression_detector: DET_P - DET_N through the typical table at every held compression level with its output in -5 to +3 dBm, the PA driving RFOUT | <= 2 dB | 0.0733 | 0.719 | 0.379 | 0.221 | met |
-| collector_harmonic_load: output collector impedance magnitude at 121 GHz over that at 60.5 GHz, stage biased, RF ports in 50 ohm | <= 1 | 0.616 | 0.776 | 0.803 | 0.55 | met |
-| window_edges: farther window edge from -5 and +2 dBm at RFOUT, from the reading against output power and the two taps | <= 2 dB | 0.275 | 0.384 | 0.101 | 0.516 | met |
-| window_edges_mismatch: the same window edges with mismatch | <= 2 dB | 0.719 | 0.819 | 0.433 | 0.57 | met |
-| window_edges_supply: the same window edges with VDD at either end of its range | <= 2 dB | 0.408 | - | - | - | met |
+| compression_settled_pout: output power still to drift at the P1dB level, extrapolated over the thermal time constant | <= 0.05 dB | 0.00275 | 0.00445 | 0.013 | 0.00955 | met |
+| compression_settled_icc: VCC current still to drift at the P1dB level, extrapolated over the thermal time constant | <= 0.5 % | 0.116 | 0.0519 | 0.0696 | 0.0539 | met |
+| compression_small_signal: transient gain at a level at least 20 dB under the input P1dB, less the AC gain of the same deck at 60.5 GHz | -0.3 to 0.3 dB | -0.0378 | -0.025 | -0.0509 | -0.0432 | met |
+| compression_detector: DET_P - DET_N through the typical table at every held compression level with its output in -5 to +3 dBm, the PA driving RFOUT | <= 2 dB | 0.0967 | 0.733 | 0.401 | 0.216 | met |
+| collector_harmonic_load: output collector impedance magnitude at 121 GHz over that at 60.5 GHz, stage biased, RF ports in 50 ohm | <= 1 | 0.611 | 0.771 | 0.795 | 0.543 | met |
+| window_edges: farther window edge from -5 and +2 dBm at RFOUT, from the reading against output power and the two taps | <= 2 dB | 0.279 | 0.299 | 0.0868 | 0.485 | met |
+| window_edges_mismatch: the same window edges with mismatch | <= 2 dB | 0.716 | 0.714 | 0.414 | 0.536 | met |
+| window_edges_supply: the same window edges with VDD at either end of its range | <= 2 dB | 0.405 | - | - | - | met |
 | threshold_startup: low tap above DET_N after a 20 us VDD ramp from zero, over its DC value | 0.95 to 1.05 | 1 | 1 | 1 | 1 | met |
-| drive_steps: farther of the two lower drive steps from -11 and -1.5 dBm at RFOUT | <= 1 dB | 0.183 | 0.143 | 0.216 | 0.223 | met |
+| drive_steps: farther of the two lower drive steps from -11 and -1.5 dBm at RFOUT | <= 1 dB | 0.205 | 0.184 | 0.253 | 0.246 | met |
 | tap_settle: comparator settled ahead of the first counted high-tap sample, TCLK at 1 GHz, at each step's overdrive | >= 0.2 ns | 1.22 | 1.05 | 1 | 1.34 | met |
 | comparator_delay: comparator delay at 10 mV overdrive, either edge | <= 3 ns | 2.15 | 2.6 | 2.73 | 1.95 | met |
 | comparator_range: least distance of either threshold tap from the edge of the comparator input range | >= 50 mV | 265 | 205 | 240 | 152 | met |
-| supply_settled: supply power still to drift at the top step, extrapolated over the thermal time constant | <= 0.5 % | 0.0184 | - | - | - | met |
+| half_carrier: half carrier (30.25 GHz) at RFOUT against the carrier at the full-drive step of the whole macro | <= -40 dBc | -69.6 | -81.3 | -74.8 | -69.3 | met |
+| supply_settled: supply power still to drift at the top step, extrapolated over the thermal time constant | <= 0.5 % | 0.0716 | - | - | - | met |
 | logic_cosim_within: test logic in d_cosim behind kit cells reads a level between the taps as 10 | >= 1 | 1 | 1 | 1 | 1 | met |
 | logic_cosim_above: the same co-simulation reads a level above both taps as 11 | >= 1 | 1 | 1 | 1 | 1 | met |
 | logic_gate_bench: self-checking bench around the routed netlist of the stock flow, kit cell models at zero delay | <= 0 | 0 | - | - | - | met |
 | logic_gate_reset: outputs of the routed netlist still unknown after reset | <= 0 | 0 | - | - | - | met |
-| function_typical: whole macro with test logic acting, 60.5 GHz gain at the lowest drive step | >= 10 dB | 17.3 | - | - | - | met |
-| function: whole macro with test logic acting, 60.5 GHz gain at the lowest drive step | >= 10 dB | 17.3 | 12.3 | 16.5 | 21.9 | met |
+| model_window_edges: farther window edge of the real-number model from -5 and +2 dBm at RFOUT, where its fitted detector law crosses each tap | <= 2 dB | 0.239 | 0.317 | 0.107 | 0.475 | met |
+| function_typical: whole macro with test logic acting, 60.5 GHz gain at the lowest drive step | >= 10 dB | 16.9 | - | - | - | met |
+| function: whole macro with test logic acting, 60.5 GHz gain at the lowest drive step | >= 10 dB | 16.9 | 12 | 16 | 21.5 | met |
 | test_mode: drive steps whose FLAG code contradicts the true output power | <= 0 steps | 0 | 0 | 0 | 0 | met |
 | test_mode_mismatch: test mode with detector and comparator mismatch | <= 0 steps | 0 | - | - | - | met |
-| supply_power: whole macro, all supplies, at full drive | <= 50 mW | 49.2 | - | - | - | met |
-| gain: least |S21| from 59 to 62 GHz | >= 10 dB | 17.1 | 12.2 | 16.2 | 21.7 | met |
-| input_match: greatest |S11| from 59 to 62 GHz | <= -8 dB | -17.6 | -18.7 | -18 | -13.1 | met |
-| stability_k: least Rollett K from 1 to 120 GHz | >= 1 | 2.43 | 3.74 | 2.15 | 1.67 | met |
+| supply_power: whole macro, all supplies, at full drive | <= 50 mW | 49.8 | - | - | - | met |
+| gain: least |S21| from 59 to 62 GHz | >= 10 dB | 16.7 | 11.8 | 15.8 | 21.3 | met |
+| input_match: greatest |S11| from 59 to 62 GHz | <= -8 dB | -18.9 | -18.9 | -17.8 | -13.5 | met |
+| stability_k: least Rollett K from 1 to 120 GHz | >= 1 | 2.64 | 4.04 | 2.36 | 1.82 | met |
 | stability_delta: greatest |Delta| from 1 to 120 GHz | <= 1 | 0.983 | 0.982 | 0.983 | 0.984 | met |
 | bias_startup: RF stage quiescent current after a slow supply ramp, over its design value | 0.5 to 2 | 1.08 | 0.96 | 0.963 | 1.25 | met |
-| bias_loop: phase margin of the bias generator's helper loop | >= 45 deg | 55.3 | 60.5 | 60.2 | 53.6 | met |
-| p1db: output 1 dB compression point at 60.5 GHz | >= 3 dBm | 6.3 | 3.39 | 4.68 | 8.31 | met |
-| vce_peak: output HBT peak collector-emitter voltage at the P1dB drive | <= 1.6 V | 1.44 | 1.35 | 1.38 | 1.52 | met |
-| pae: power-added efficiency at output P1dB, VCC of both RF stages | >= 6 % | 10.3 | 6.67 | 9.13 | 12.8 | met |
-| p1db_stretch: stretch goal for output P1dB at typical | >= 6 dBm | 6.3 | - | - | - | met (stretch) |
-| gain_temperature_spread: stretch goal, 60.5 GHz gain spread from -40 to 105 C | <= 4 dB | 4.1 | - | - | - | not met (stretch) |
-| detector: output power read through the typical table, -5 to +3 dBm | <= 2 dB | 0.0005 | 0.585 | 0.327 | 0.291 | met |
-| detector_mismatch: the same reading with mismatch | <= 2 dB | 0.242 | 0.8 | 0.441 | 0.371 | met |
-| model_agreement: real-number model output P1dB against the transistors | <= 0.5 dB | 0.0835 | 0.111 | 0.0986 | 0.0567 | met |
+| bias_loop: phase margin of the bias generator's helper loop | >= 45 deg | 55.6 | 60.5 | 60.4 | 54 | met |
+| p1db: output 1 dB compression point at 60.5 GHz | >= 3 dBm | 6.32 | 3.36 | 4.64 | 8.32 | met |
+| vce_peak: output HBT peak collector-emitter voltage at the P1dB drive | <= 1.6 V | 1.44 | 1.35 | 1.37 | 1.52 | met |
+| pae: power-added efficiency at output P1dB, VCC of both RF stages | >= 6 % | 10.3 | 6.55 | 8.99 | 12.7 | met |
+| p1db_stretch: stretch goal for output P1dB at typical | >= 6 dBm | 6.32 | - | - | - | met (stretch) |
+| gain_temperature_spread: stretch goal, 60.5 GHz gain spread from -40 to 105 C | <= 4 dB | 4.04 | - | - | - | not met (stretch) |
+| detector: output power read through the typical table, -5 to +3 dBm | <= 2 dB | 0.0005 | 0.496 | 0.316 | 0.266 | met |
+| detector_mismatch: the same reading with mismatch | <= 2 dB | 0.238 | 0.703 | 0.427 | 0.347 | met |
+| model_agreement: real-number model output P1dB against the transistors | <= 0.5 dB | 0.0956 | 0.133 | 0.0951 | 0.0924 | met |
 | logic_bench: self-checking bench around the model | <= 0 | 0 | - | - | - | met |
 | logic_reset: outputs still unknown after reset | <= 0 | 0 | - | - | - | met |
 | flow_violations: routing, DRC and antenna violations of the routed test logic | <= 0 | 0 | - | - | - | met |
-| flow_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 0.071 | - | - | - | met |
-| flow_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.112 | - | - | - | met |
+| flow_setup: worst setup slack, slow and fast, 5% derate | >= 0 ns | 0.082 | - | - | - | met |
+| flow_hold: worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.123 | - | - | - | met |
 
 Configuration `driver`, verdict PASS:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Mark |
 |---|---|---|---|---|---|---|
-| chain_gain: least gain of the RF chain from 59 to 62 GHz with the drawn driver | >= 10 dB | 17.7 x | 12.9 x | 16.9 x | 22.2 x | met |
+| chain_gain: least gain of the RF chain from 59 to 62 GHz with the drawn driver | >= 10 dB | 17.3 x | 12.5 x | 16.5 x | 21.8 x | met |
 
 Configuration `output`, verdict PASS:
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Mark |
 |---|---|---|---|---|---|---|
-| fast_p1db: output P1dB of the RF chain with the drawn output stage, 1 ns holds, referred to the AC gain | >= 3 dBm | 6.29 x | 3.4 x | 4.68 x | 8.31 x | met |
+| fast_p1db: output P1dB of the RF chain with the drawn output stage, 1 ns holds, referred to the AC gain | >= 3 dBm | 6.26 x | 3.36 x | 4.63 x | 8.28 x | met |
 
 The macro bench drives three steps per corner and reads FLAG at each; in
 that run every step read the code that its output power calls for.
@@ -167,19 +168,20 @@ that run every step read the code that its output power calls for.
 | Corner | Step 1 | Step 2 | Step 3 (full drive) |
 |---|---|---|---|
 | tt | -10.8 dBm, FLAG 01 | -1.4 dBm, FLAG 10 | +7.8 dBm, FLAG 11 |
-| slow_hot | -10.9 dBm, FLAG 01 | -1.6 dBm, FLAG 10 | +4.0 dBm, FLAG 11 |
-| slow_cold | -10.8 dBm, FLAG 01 | -1.4 dBm, FLAG 10 | +6.4 dBm, FLAG 11 |
-| fast_cold | -10.8 dBm, FLAG 01 | -1.3 dBm, FLAG 10 | +8.1 dBm, FLAG 11 |
+| slow_hot | -10.8 dBm, FLAG 01 | -1.5 dBm, FLAG 10 | +4.1 dBm, FLAG 11 |
+| slow_cold | -10.7 dBm, FLAG 01 | -1.4 dBm, FLAG 10 | +6.5 dBm, FLAG 11 |
+| fast_cold | -10.8 dBm, FLAG 01 | -1.3 dBm, FLAG 10 | +9.8 dBm, FLAG 11 |
 
-Full drive is 3 dB above the typical input P1dB, as
-`benches/macro_drive.inc` sets it. The supply power of 49.2 mW at full drive holds
-VCC and VDD with the test logic's kit cells, and the co-simulated logic
-itself draws no current. The routed logic would draw about 1.8 mW at
-typical with TCLK at 1 GHz (the flow's power report at commit f259525,
-with its default activity), almost all of it in its clock tree and flops. It runs only in
-test mode. In operation TCLK is stopped and the logic only leaks, so the
-figure at full drive stands for the transmitter, and with the test clock
-running at 1 GHz the macro would draw about 51 mW at typical full drive.
+Full drive is 3 dB above the typical input P1dB, -6.7 dBm available, as
+`benches/macro_drive.inc` sets it. The supply power of 49.8 mW at full
+drive holds VCC and VDD with the test logic's kit cells, and the
+co-simulated logic itself draws no current. The routed logic would draw
+about 1.8 mW at typical with TCLK at 1 GHz (the flow's power report at
+commit f259525, with its default activity), almost all of it in its clock
+tree and flops. It runs only in test mode. In operation TCLK is stopped
+and the logic only leaks, so the figure at full drive stands for the
+transmitter, and with the test clock running at 1 GHz the macro would draw
+about 51.6 mW at typical full drive.
 
 The drawn cells have the areas and wiring capacitances below, from the
 LVS and extraction of the same run.
@@ -187,18 +189,17 @@ LVS and extraction of the same run.
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
 | driver | 18972 | 258 |
-| output | 27204 | 223 |
+| output | 22374 | 205 |
 | bias | 14381 | 281 |
 
-One whole run sums 266 CPU minutes, against 200 that a two-core machine
-allows within CI's 120 minutes. By the time each run folder took, the
-macro bench is 110 minutes of it (ten runs of about 11 minutes), the
-compression bench 58 (eight runs), the detector bench 56 (46 runs), the
-model bench 12 (four runs), the comparator bench 11 and the flow 7. Down
-from 587 CPU minutes: the bias generator drawn in fewer, taller fingers,
-the trapezoidal rule in the macro and detector benches, and a looser step
-control in the macro bench (design notes, "CPU time of a whole run"). The
-rest stands in `signoff/pending`.
+One whole run sums 67.7 CPU minutes, under the 180 that let CI land on a
+two-core machine within its 120 minutes. By the time each run folder took
+(`python3 doc/results.py --cpu`), the macro bench is 19.6 minutes of it
+(ten runs), the detector bench 14.9 (46 runs), the compression bench 13.4
+(eight runs), the model and model_detector benches 3.3, the comparator
+bench 3.1, the flow 2.7 and the output configuration's block bench 1.9.
+Down from 587 and then 266 CPU minutes by the levers of the design notes
+(sections 22 and 28).
 
 ## 4. Real-number model
 
@@ -209,7 +210,7 @@ bench (`benches/model.py --params`) from block runs of the same netlist
 that the other benches simulate: the driver and the output stage apart,
 each between networks that match its neighbour's impedance at 60.5, 121
 and 181.5 GHz and driven in 1 dB levels up to at least the macro's full
-drive (-7.3 dBm available), and the detector with the threshold string and
+drive (-6.7 dBm available), and the detector with the threshold string and
 the comparator alone, each of its levels held until the reading settles.
 It writes the parameters to four significant digits. `make test` runs it
 at the four corners ahead of sign-off (`make model-params-built`), and the
@@ -250,40 +251,34 @@ split into model_params and model (`make model-params` at a968da6) wrote
 the same values again with the new command in the first line. `make model-sweeps` writes `doc/model/` from them:
 output power, gain and PAE from -30 to +5 dBm in 0.25 dB steps, gain from
 50 to 70 GHz, and at tt the reading and FLAG from -10 to +8 dBm in 0.1 dB
-steps. Above the block runs' highest drive (-5.4 dBm available
-at tt, -0.5 at slow_hot, -4.7 at slow_cold and -7.1 at fast_cold) the power
+steps. Above the block runs' highest drive (-5.0 dBm available
+at tt, -0.1 at slow_hot, -4.2 at slow_cold and -6.7 at fast_cold) the power
 sweep extrapolates the fitted laws.
 
-The tables below give the figures of the model bench, which then also
-fitted the parameters and printed the window edges, in `make model-params`
-at f9384c7 (`signoff sim signoff/caepa60.toml model --samples 0 -j 2
---corner tt,slow_hot,slow_cold,fast_cold`), which made the committed
-parameter values.
+The tables below give the figures of the model and model_detector
+benches in the whole run of section 3 (commit 352f6b2). The committed
+parameter files are those of `make model-params` at the same commit, and
+that run's rebuilt check found them equal to its own.
 
 | Corner | Model P1dB (dBm) | Transistors (dBm) | Difference (dB) | Model window edges (dBm) | Edge error (dB) | CPU (min) |
 |---|---|---|---|---|---|---|
-| tt | 6.15 | 6.27 | 0.11 | -5.24, +1.83 | 0.24 | 3.1 |
-| slow_hot | 3.42 | 3.33 | 0.10 | -4.68, +2.29 | 0.32 | 3.1 |
-| slow_cold | 4.56 | 4.66 | 0.11 | -4.89, +1.97 | 0.11 | 3.2 |
-| fast_cold | 8.21 | 8.27 | 0.06 | -5.47, +1.54 | 0.47 | 3.7 |
+| tt | 6.14 | 6.23 | 0.10 | -5.24, +1.83 | 0.24 | 0.46 |
+| slow_hot | 3.40 | 3.27 | 0.13 | -4.68, +2.29 | 0.32 | 0.39 |
+| slow_cold | 4.51 | 4.61 | 0.10 | -4.89, +1.97 | 0.11 | 0.50 |
+| fast_cold | 8.16 | 8.25 | 0.09 | -5.47, +1.54 | 0.47 | 0.62 |
 
-The CPU minutes were taken on a shared machine, where runs of the same
-code differ by up to a fifth. At full drive the model and the transistors
-give the output powers below.
+The CPU minutes are the model bench's own, as it prints them. At full
+drive the model and the transistors give the output powers below.
 
 | Corner | Model (dBm) | Transistors (dBm) | Model high by (dB) | Half carrier at RFOUT (dBc) |
 |---|---|---|---|---|
-| tt | 7.80 | 7.76 | 0.03 | under -60 |
-| slow_hot | 4.02 | 4.02 | 0.00 | under -60 |
-| slow_cold | 6.45 | 6.42 | 0.03 | under -60 |
-| fast_cold | 9.57 | 8.05 | 1.52 | -12.3 |
+| tt | 7.88 | 7.83 | 0.04 | -73.1 |
+| slow_hot | 4.16 | 4.16 | 0.00 | -63.8 |
+| slow_cold | 6.49 | 6.46 | 0.03 | -77.9 |
+| fast_cold | 9.67 | 9.79 | -0.13 | -69.1 |
 
-The model holds up to full drive at tt, slow_hot and slow_cold. At
-fast_cold the output stage divides the carrier at full drive, so the
-transistors' output power falls while the model's stays near its
-saturation. There the model is compared only at the reference levels
-around its P1dB (-13.3 and -12.3 dBm available), and holds up to that
-drive. In the sweep at tt (`make model-sweeps` at 7852a68) the low window
+The model holds up to full drive at every corner, within 0.13 dB. In the
+sweep at tt (`make model-sweeps` at 7852a68) the low window
 edge falls between -5.3 and -5.2 dBm and the high edge between +1.8 and
 +1.9 dBm.
 
@@ -363,7 +358,7 @@ while other runs shared it, and `make test` in the whole run of section 3.
 | `make quick` | 10 s | 10 s |
 | `make sim` | 11.6 min | 11.3 min |
 | `make plots` | 42 min | 79 min |
-| `make test` in `bash .ci/run` | 41 min | 266 min (section 3) |
+| `make test` in `bash .ci/run` | 12 min | 67.7 min (section 3) |
 
 The other targets are listed below.
 
