@@ -363,31 +363,36 @@ comparator, startup and biasloop. The macro, logic_cosim, tempspread and
 model benches were not crossed. ``doc/crossings.txt`` holds one section for
 each crossed bench with the commit it was made at.
 
-The sparams, compression and detector benches ran with ``make crossings``
-at commit 148833f (6330 s of wall time, 116 CPU minutes). The table below
-gives the figures read from their output and from the run's values file;
-P1dB, PAE and the Vce peak are at each corner's own supplies, and the Vce
-peak with VCC at 1.32 V as the vce_peak row sets it.
+The sparams and compression benches ran again with ``make crossings
+CROSSING_BENCHES="sparams compression"`` at commit fee1f46, after the
+interstage return changed (section 29), in 1172 s of wall time and 19.8
+CPU minutes, and the detector bench ran with ``make crossings`` at commit
+148833f. The detector bench drives RFOUT from a 50 ohm stand-in, so the
+change of the output stage does not reach it. The table below gives the
+figures read from their output; P1dB, PAE and the Vce peak are at each
+corner's own supplies, and the Vce peak with VCC at 1.32 V as the vce_peak
+row sets it. The detector error is that of the detector bench, and the
+edge error is that of its window edges.
 
 ==================  =====  =====  ====  ======  =====  ========  =====  =====
 Corner              Gain   S11    K     P1dB    PAE    Vce peak  Det.   Edge
                     (dB)   (dB)         (dBm)   (%)    at 1.32   error  error
                                                        V (V)     (dB)   (dB)
 ==================  =====  =====  ====  ======  =====  ========  =====  =====
-tt_low              16.75  -17.2  2.46  5.41    10.1   1.44      0.19   0.06
-tt_high             17.37  -18.0  2.42  7.08    10.5   1.44      0.11   0.41
-ff_hot_low          17.70  -12.3  2.25  5.71    10.2   1.46      0.25   0.46
-ss_cold_high        16.40  -18.6  2.45  6.21    9.29   1.42      0.30   0.02
-ss_passives_fast    19.37  -12.8  2.15  7.31    12.2   1.52      0.09   0.35
-ff_passives_slow    14.76  -19.1  2.82  5.18    8.35   1.37      0.12   0.14
+tt_low              16.35  -18.4  2.67  5.39    9.95   1.44      0.19   0.06
+tt_high             16.98  -19.4  2.62  7.05    10.4   1.44      0.11   0.41
+ff_hot_low          17.31  -13.0  2.43  5.71    10.2   1.46      0.25   0.46
+ss_cold_high        15.99  -18.3  2.67  6.14    9.13   1.41      0.30   0.02
+ss_passives_fast    19.00  -13.5  2.32  7.30    12.1   1.52      0.09   0.35
+ff_passives_slow    14.35  -18.4  3.07  5.14    8.22   1.37      0.12   0.14
 ==================  =====  =====  ====  ======  =====  ========  =====  =====
 
 Every row of these three benches held at all six corners. The least
-margins are P1dB at ff_passives_slow (2.18 dB, where the gain is lowest,
-14.8 dB) and the Vce peak at ss_passives_fast (0.08 V under 1.6 V, the
+margins are P1dB at ff_passives_slow (2.14 dB, where the gain is lowest,
+14.3 dB) and the Vce peak at ss_passives_fast (0.08 V under 1.6 V, the
 highest gain). The stretch P1dB of 6 dBm, which gates nothing, was not
 reached at tt_low, ff_hot_low and ff_passives_slow. The detector read
-within 0.32 dB through the compression sweep at every corner
+within 0.33 dB through the compression sweep at every corner
 (compression_detector).
 
 The comparator, startup and biasloop benches ran with ``make crossings
@@ -1112,6 +1117,10 @@ The supply power at typical full drive rose from 49.2 to 49.80 mW, 0.2 mW
 under its limit, because full drive rose by 0.6 dB with the lower gain.
 The 16 ns design run on the redrawn core read -84.3 dBc at fast_cold and
 full drive, -84.7 dBc 3 dB above it, and -84.7 dBc with ff transistors at
--40 C and 1.08 V. At full drive at fast_cold the model's output power now
+-40 C and 1.08 V. At the crossed corners ss_passives_fast and tt_high,
+where the gain is highest at 1.2 V and at 1.32 V, it read -85.5 and
+-82.4 dBc at full drive and -84.4 and -81.7 dBc 3 dB above it, and at
+fast_cold -86.1 dBc at -8.0 dBm, the drive at which slow_hot reaches its
+P1dB. At full drive at fast_cold the model's output power now
 lies 0.13 dB from the transistors' (9.67 against 9.79 dBm in the model
 bench), where it lay 1.5 dB away while the stage divided.
