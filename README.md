@@ -82,9 +82,9 @@ at every corner. The stretch row gain_temperature_spread (4.04 dB against
 4) is missed and gates nothing. Its three planted faults (the driver's
 bias sense line, the detector tap drawn at the trap capacitor's size and
 the tally that counts one high sample of three as a reading above the
-high tap) were caught, the rebuilt
-detector table, model parameter files and model sweeps matched, and the
-layout fault of the output configuration was caught by LVS. The open
+high tap) were caught, the rebuilt detector table, model parameter files
+and model sweeps matched, and the layout fault of the output
+configuration was caught by LVS. The open
 items of `signoff/pending` are the five findings of the design review of
 the built macro that are still open (DR27 to DR30 and DR35), and the
 RF-off current at 105 C (design notes, section 19). The macro bench can
@@ -174,7 +174,7 @@ that run every step read the code that its output power calls for.
 
 Full drive is 3 dB above the typical input P1dB, -6.7 dBm available, as
 `benches/macro_drive.inc` sets it. The supply power of 49.8 mW at full
-drive holds VCC and VDD with the test logic's kit cells, and the
+drive, 0.2 mW under its limit (design notes, section 29), holds VCC and VDD with the test logic's kit cells, and the
 co-simulated logic itself draws no current. The routed logic would draw
 about 1.8 mW at typical with TCLK at 1 GHz (the flow's power report at
 commit f259525, with its default activity), almost all of it in its clock
