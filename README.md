@@ -174,14 +174,14 @@ that run every step read the code that its output power calls for.
 
 Full drive is 3 dB above the typical input P1dB, -6.7 dBm available, as
 `benches/macro_drive.inc` sets it. The supply power of 49.8 mW at full
-drive, 0.2 mW under its limit (design notes, section 29), holds VCC and VDD with the test logic's kit cells, and the
-co-simulated logic itself draws no current. The routed logic would draw
-about 1.8 mW at typical with TCLK at 1 GHz (the flow's power report at
-commit f259525, with its default activity), almost all of it in its clock
-tree and flops. It runs only in test mode. In operation TCLK is stopped
-and the logic only leaks, so the figure at full drive stands for the
-transmitter, and with the test clock running at 1 GHz the macro would draw
-about 51.6 mW at typical full drive.
+drive, 0.2 mW under its limit (design notes, section 29), holds VCC and VDD
+with the test logic's kit cells, and the co-simulated logic itself draws no
+current. The routed logic would draw about 1.8 mW at typical with TCLK at 1
+GHz (the flow's power report at commit f259525, with its default activity),
+almost all of it in its clock tree and flops. It runs only in test mode. In
+operation TCLK is stopped and the logic only leaks, so the figure at full
+drive stands for the transmitter, and with the test clock running at 1 GHz
+the macro would draw about 51.6 mW at typical full drive.
 
 The drawn cells have the areas and wiring capacitances below, from the
 LVS and extraction of the same run.
